@@ -1,13 +1,16 @@
 CELLS := bootstrap_switch capacitor_dac threshold_ladder strongarm_comparator residue_amplifier
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+# the Python packages live in a virtual environment under build/, first on PATH for the benches too
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all setup netlists rtl stage test unit clean
+.PHONY: all setup netlists rtl stage layout test unit crossings clean
 
 all: setup netlists rtl stage
 
@@ -15,6 +18,7 @@ setup: build/.setup
 
 build/.setup: requirements.txt
 	@mkdir -p build
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
@@ -32,15 +36,28 @@ build/dither_generator.vvp: rtl/dither_generator.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+layout: build/residue_amplifier.gds
+
+# magic keeps going after a script error, so an empty or missing stream is the only sign of one
+build/residue_amplifier.gds: layout/residue_amplifier.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/residue_amplifier.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no layout"; exit 1; }
+
 stage: netlists rtl
 	signoff sim signoff/stage.toml function_steps --corner tt
 	signoff sim signoff/stage.toml function_sine --corner tt
 
-unit: setup
+unit: setup netlists rtl
 	$(PYTHON) -m pytest -q tests
 
 test: setup netlists rtl unit
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
+crossings: setup netlists rtl
+	signoff run crossings/crossings.toml || true
+	$(PYTHON) doc/crossings.py build/signoff/crossings "commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
 clean:
 	rm -rf build

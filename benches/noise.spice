@@ -48,6 +48,7 @@ xdrvdn6 high dn6 vdig logic_driver
 xdrvdith2 low dith2 vdig logic_driver
 xdrvdith1 low dith1 vdig logic_driver
 xdrvdith0 low dith0 vdig logic_driver
+xdrvtrack low tracking vdig logic_driver
 xdrvtrim3 high trim3 vdig logic_driver
 xdrvtrim2 low trim2 vdig logic_driver
 xdrvtrim1 low trim1 vdig logic_driver
@@ -55,9 +56,9 @@ xdrvtrim0 low trim0 vdig logic_driver
 
 * arrays, the n side with its references swapped
 xarrayp vdd 0 ckt cks topp vcma refp_p refn_p vcm_p vdp_p vdn_p bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9
-+ up1 up2 up3 up4 up5 up6 dn1 dn2 dn3 dn4 dn5 dn6 dith2 dith1 dith0 capacitor_dac
++ up1 up2 up3 up4 up5 up6 dn1 dn2 dn3 dn4 dn5 dn6 dith2 dith1 dith0 tracking capacitor_dac
 xarrayn vdd 0 ckt cks topn vcma refn_n refp_n vcm_n vdn_n vdp_n bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9
-+ up1 up2 up3 up4 up5 up6 dn1 dn2 dn3 dn4 dn5 dn6 dith2 dith1 dith0 capacitor_dac
++ up1 up2 up3 up4 up5 up6 dn1 dn2 dn3 dn4 dn5 dn6 dith2 dith1 dith0 tracking capacitor_dac
 
 * the top plates float in hold; 10 gohm sets their operating point and its noise
 * corner (below 10 hz) lies far under the integration's lower limit
@@ -65,12 +66,24 @@ rtopp topp vcma 10g
 rtopn topn vcma 10g
 ctopp topp 0 20f
 ctopn topn 0 20f
-xdecvcma vcma 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=3 m=3
+
+* the stage's five vcma decoupling units, each its own instance because the kit's capacitor ignores m
+xdecvcma1 vcma 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecvcma2 vcma 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecvcma3 vcma 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecvcma4 vcma 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xdecvcma5 vcma 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 
 * amplifier, fed crossed because the array inverts, into the backend switches
 xdut vdd 0 topn topp outp outn vcma trim3 trim2 trim1 trim0 residue_amplifier
 xloadp outp vdig 0 vdig backend_load
 xloadn outn vdig 0 vdig backend_load
+
+* one array unit and one backend hold capacitor alone, read at 1 mhz for the corner's kt/c
+vsampleunit sampleunit 0 dc 0 ac 1
+xsampleunit sampleunit 0 sky130_fd_pr__cap_mim_m3_1 W=5.45 L=5.45 MF=1
+vbackendcap backendcap 0 dc 0 ac 1
+xbackendcap backendcap 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
 
 * one load unit alone, to show that the poly resistors make noise
 itest 0 unit dc 10u ac 1
@@ -95,5 +108,10 @@ wrdata unit_dc.txt unitv
 noise v(unit) itest lin 3 1e6 3e6
 setplot noise3
 wrdata unit_noise.txt onoise_spectrum
+
+ac lin 1 1e6 1e6
+let sampleunitc = -imag(i(vsampleunit)) / (2 * pi * real(frequency))
+let backendc = -imag(i(vbackendcap)) / (2 * pi * real(frequency))
+wrdata capacitance.txt sampleunitc backendc
 .endc
 .end

@@ -38,10 +38,10 @@ rcma cma_source vcma 10
 * residue amplifier input, estimate
 camp top 0 45f
 
-xswitch vdd 0 cks vin b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bootstrap_switch
+xswitch vdd 0 cks vin b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 tracking bootstrap_switch
 xarray vdd 0 ckt cks top vcma vrefp vrefn vcm vdp vdn b0 b1 b2 b3 b4 b5 b6 b7 b8 b9
 + dec dec dec dith_low dith_low dith_low dith_low dith_low dith_low dec dec dec
-+ dith_high dith_low dith_high capacitor_dac
++ dith_high dith_low dith_high tracking capacitor_dac
 
 * test current into B0 late in the third track phase
 itest 0 b0_test pwl(0 0 134n 0 134.5n 50u 144n 50u 144.5n 0)

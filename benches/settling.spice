@@ -33,7 +33,7 @@ rdith0 dith_src dith0_src 1
 set num_threads=1
 option klu
 set filetype=binary
-save v(ckt) v(xbackendp.hold) v(xbackendn.hold)
+save v(ckt) v(vresp) v(vresn)
 + v(xstage.up1) v(xstage.up2) v(xstage.up3) v(xstage.up4) v(xstage.up5) v(xstage.up6)
 + v(xstage.dn1) v(xstage.dn2) v(xstage.dn3) v(xstage.dn4) v(xstage.dn5) v(xstage.dn6)
 tran 10p 400n 0 47p

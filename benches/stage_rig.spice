@@ -2,10 +2,11 @@
 * a deck that includes it sets trim3 to trim0 and drives vinp_src, vinn_src, dith2_src, dith1_src, dith0_src
 * and the clock sources ckt_src, cks_src, ckc_src, ckb_src and ckbb_src
 
-* supply, bench logic supply and references
+* supply, bench logic supply and references, each through its source impedance
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 0.5
-vlogic vdig 0 {vdd}
+vlogic vdig_src 0 {vdd}
+rlogic vdig_src vdig 0.5
 vrefp_src vrefp_src 0 1.3
 vrefn_src vrefn_src 0 0.5
 vcm_src vcm_src 0 0.9

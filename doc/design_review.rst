@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases by hand and in small numpy experiments, without circuit simulation, and reported only faults that they could show. A second reading of the plan against the specification added rows 14 to 17. Rows 18 to 20 were found by the first whole-stage runs. Rows 21 to 25 come from a separate review pass made here, with no part in the design, of the changes to the architecture (the VCMA driver, the bootstrapped top-plate reset, the preamplifier ahead of the comparator latch and the delayed array clocks). It worked the cases by hand and with short simulations of the schematic netlists, not with whole-stage runs. Each row gives the failing case, its severity, the fix that the design carries, and the specification row or run that shows it closed. A row marked pending is listed in ``signoff/pending`` until the part that covers it is built.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases by hand and in small numpy experiments, without circuit simulation, and reported only faults that they could show. A second reading of the plan against the specification added rows 14 to 17. Rows 18 to 20 were found by the first whole-stage runs. Rows 21 to 25 come from a separate review pass made here, with no part in the design, of the changes to the architecture (the VCMA driver, the bootstrapped top-plate reset, the preamplifier ahead of the comparator latch and the delayed array clocks). It worked the cases by hand and with short simulations of the schematic netlists, not with whole-stage runs. Rows 26 to 40 come from a review of the landed stage, which read the netlists, benches and measurements, ran a clean-clone CI and the crossings, and read the waveforms of ``function_steps`` at tt, and from the work that fixed its findings. Rows 41 to 45 come from a separate review pass made here, with no part in the design, of the changes in rows 26 to 40, which worked the cases by hand and with short simulations of the schematic netlists. Each row gives the failing case, its severity, the fix that the design carries, and the specification row or run that shows it closed. A row marked pending is listed in ``signoff/pending`` until the part that covers it is built.
 
 .. list-table::
    :header-rows: 1
@@ -110,23 +110,23 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 20
      - Found by the trim bench at ss_cold. The backend's transmission gate (nfet 2/0.15, pfet 4/0.15) measures 25 to 76 kohm between 0.85 and 1.05 V at ss_cold, so an output in that band does not settle on 100 fF within the 25 ns window. No output common mode keeps both outputs out of the band over the full swing. The gain read 3.81 at ss_cold against 4.01 at 27 C and 1.8 V on the same code.
      - serious
-     - Outside this macro: the backend's sampling switch needs more overdrive at the slow corner (a bootstrapped gate, or low-threshold devices). Until then ``residue_gain`` and ``gain_drift`` stay pending at ss_cold.
-     - ``residue_gain``, ``gain_drift`` at ss_cold (pending)
+     - The backend load is now a bootstrapped NMOS switch into the same 100 fF, as an 8-bit 20 MS/s backend would sample, and the rows read the residue at VRESP - VRESN where the backend samples. ``residue_gain`` at ss_cold reads 4.013 with the code held from 27 C and ``gain_drift`` 0.035%.
+     - ``residue_gain``, ``gain_drift``, ``backend_track``
    * - 21
      - In the preamplifier each pair compares one input with the tap on its own side, so for the outer comparators one pair works near 0.65 V and the other near 1.15 V, and at ss_cold the low pair's tail is in triode. The pairs cancel only when the input common mode equals the ladder's midpoint. A DC sweep of comparator 1 at ss_cold moved its threshold 19.6 mV outward for a common mode 50 mV low and 71 mV for 100 mV low. The thresholds bench holds the common mode at exactly 0.9 V.
      - serious
-     - Open: make each preamplifier pair differential (signal against signal, tap against tap), or give the low-side tail headroom and state a common-mode tolerance. Listed in ``signoff/pending``.
-     - ``threshold_1`` and ``threshold_6`` with the common mode offset both ways (not built)
+     - Fixed as row 31: each pair in its own p-well with the body on its source and self-cascode tails. The input common-mode range is 0.9 V +- 50 mV.
+     - ``threshold_common_mode``
    * - 22
      - The preamplifiers draw static current, about 50 uA a comparator at tt (0.54 mW for six) and 121 uA at ff_hot, where the architecture's line of 0.5 mW also had to carry the bootstraps, drivers and DAC switching. With the amplifier's 3.2 mW the stage's static power alone is about 3.94 mW of the 4.0 mW limit.
      - serious
-     - Open: bias the preamplifiers from the constant-gm core or gate them off in track, and restate the power budget.
+     - Still open. The preamplifiers now draw about 28 uA each at tt by a DC operating point, and the stage's power in the signoff run was 3.93 mW against 4.0 mW.
      - ``power`` (``function_sine`` at tt)
    * - 23
      - In the top-plate reset bootstrap the device that ties the boot capacitor to VCMA turns on while the device that holds it at ground is still on. One array draws 0.34 pC from VCMA a track phase at tt, mostly as shoot-through with a 1.6 mA peak.
      - minor
-     - Open: hold the tie to VCMA off until the hold device has released. The VCMA driver recovers from the present draw.
-     - ``function``, VCMA recovery in the whole-stage runs
+     - Fixed as row 34: the ties open through transmission gates one inverter after the hold devices release, and one array draws 0.135 pC a track phase at tt.
+     - ``vcma_charge``
    * - 24
      - The aperture sweep steps the crossing time by 100 ps, so each instant is known to +-50 ps against a limit of +-100 ps, and only comparator 3 is measured, while the outer comparators' pairs run at different currents.
      - serious
@@ -137,3 +137,103 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - minor
      - The stage's sampling instant is given in the notes on sampling skew. The timing table of the architecture is to be restated by its owner.
      - ``sampling_skew``
+   * - 26
+     - Found in the review of the landed stage. The dither at the stage pins in ``function_sine`` matched the generator clocked twice a conversion, so the second conversion of a pair was not the first one negated (8 of 63 adjacent pairs were), and the measurement read whatever bits arrived. The input bridge passed an unknown level while its input crossed the band between 0.3 and 0.7 VDD, and Icarus took both 0 to x and x to 1 as rising edges.
+     - serious
+     - The bridge reads with one threshold. The measurement compares every conversion's dither with the bit-exact sequence of the model from reset and fails on any difference or on a record that is not exactly its length.
+     - ``function_typical``, ``residue_range_sine`` (the sine's measurement fails on any wrong word); unit tests of a wrong sequence and a short record
+   * - 27
+     - Found in the review of the landed stage. The sine's reconstruction error (13.2 mV) was the bench's own: the input was read at the fall of CKT, about 0.2 ns before the array's sampling instant, at 43 mV/ns; the first conversion started with an empty bootstrap capacitor; the DAC levels took the ideal 0.8 V while the array sees 0.795 V through the bench's 10 ohm sources.
+     - serious
+     - The input is read at one delay for the record, fitted to the residues and printed as ``sampling_delay_ps`` (162 to 171 ps in four decks at tt). Every deck starts with a lead-in conversion that no figure counts, and the DAC levels and dither steps come from the references at the stage's pins. The worst error at tt fell to 2.29 mV.
+     - ``function_typical``, ``function``, ``function_sine.sampling_delay_ps``
+   * - 28
+     - Found in the review of the landed stage. ``function_steps`` probed the outer thresholds 2 mV away, while the ladder and comparators put them 2.5 mV inward, so the probes at +-0.498 V decided codes 0 and 6 and the outer edges of codes 1 and 5 were never converted. All three dithers moved together, so swapped 4:2:1 weights would have passed.
+     - serious
+     - Probes 10 mV either side of every threshold with all dithers high and low, and each dither bit stepped alone at one input. A single bit whose residue step departs by more than 25% from -8 d_i counts as an error.
+     - ``function``, ``dither_polarity``, ``dither_weights`` (new own row)
+   * - 29
+     - Found in the review of the landed stage. The tests did not cover the reports of the conversions (a negative residue larger than the positive one, the power window, a missing record), the settling, the trim and the aperture skew; ``doc/results.py`` marked a row met when it had values and was not pending; ``.ci/run`` did not install what it used.
+     - minor
+     - Each report has a test with a known answer typed from the budget (a 2.8 ns time constant, a 0.4% drift, a 230 ps comparator instant), the results table takes every status from signoff's report of the run, and CI installs its packages and a virtual environment under ``build/``. Power is the net power into the supply and reference pins, so the current that VREFN returns counts as negative, as the README states.
+     - unit tests; CI on a clean clone with an empty HOME
+   * - 30
+     - Found in the review of the landed stage. The latch inputs (1/0.15, about 29 mV sigma between the two) behind a preamplifier gain near 3 spread the thresholds by 9 to 13 mV sigma. ``threshold_1`` reached 45.07 mV at ff_hot, and every comparator was above the 30 mV design target there, which left no room in the redundancy budget (row 2).
+     - serious
+     - The preamplifier's gain is about 5: pairs of nfet_01v8_lvt 24/0.75 run deeper in weak inversion into 36 um loads at the same tail current, with the strobe delay retuned to keep the sampling instant. Four designs are compared in the note on threshold spread.
+     - ``threshold_1`` to ``threshold_6`` over 30 samples at every corner, ``decision_time``, ``sampling_skew``
+   * - 31
+     - Row 21 seen again in the review of the landed stage: the outer thresholds followed the input common mode, 19.6 mV outward at 50 mV low and 71 mV at 100 mV low at ss_cold, because the low-side pair's tail left saturation at a 0.65 V gate.
+     - serious
+     - Each pair sits in its own p-well with the body on its source, the tails are self-cascodes mirrored from one reference, the pairs are wider and vcas is higher. The input common-mode range is 0.9 V +- 50 mV, stated in the README's port table.
+     - ``threshold_common_mode`` (new own row: the thresholds at 0.85 and 0.95 V at every corner)
+   * - 32
+     - Found in the review of the landed stage. The internal node of a series stack was pumped below ground where the early input drove the top device: the sampler's and array's and2_2 to -0.33 to -0.46 V, the dlygate4sd3_1 cells (2.08 to 2.17 V across a device), the DAC drivers' nand2_1 (2.05 V), the comparator's output nand (2.05 V at ff_hot) and its nor2_1 latch (2.11 V at tt). The stage read 2.125 V at tt and 2.21 V at ff_hot, and again 2.21 V with the input 0.1 V beyond full scale.
+     - serious
+     - Pass-gate AND functions replace the enable and decision stacks, own RC delays replace the kit's delay cells in both cells and in the stage, the DITH inputs get series resistors, the comparator's decode stacks take the later-falling input on the top device, and its held decision is a latch of own devices with no stack. The stress bench runs the full-scale sine and a sine 0.1 V beyond it side by side, with Gear integration, and prints each block's worst pair.
+     - ``overstress``
+   * - 33
+     - Found in the review of the landed stage. The comparator schematic had no wire-load estimates, and the thresholds bench left the ladder's dither taps unloaded.
+     - minor
+     - Capacitors on the preamplifier outputs, latch nodes, strobe line, latch and outputs and on each p-well's junction. The thresholds bench loads the taps with the arrays' dither units, the kit's MIM units switched between the taps every conversion.
+     - ``threshold_1`` to ``threshold_6``, ``overstress``
+   * - 34
+     - Row 23 seen again in the review of the landed stage: the ties of both bootstraps to the input and to VCMA turned on about 0.5 ns before the hold devices released, which dipped the input by 85 mV and drew 0.34 pC a phase from VCMA. Between the top plates opening and the DAC connecting the whole array floated for 0.9 ns and the residue first kicked 50 to 64 mV the wrong way.
+     - serious
+     - Each tie reaches the input or VCMA through a transmission gate that opens one inverter after the hold device releases. The sampler reports TRACKING from a sense of its own gate, and the array's hold enable is NOR(CKS, TRACKING), so the reference switches close once this side's track switches are off and let go before they close again.
+     - ``vcma_charge``, ``array_float``, ``break_before_make`` (new own rows, ``array_timing``); ``array_float`` is missed at ss_cold
+   * - 35
+     - Found in the review of the landed stage. The stage had no decoupling between VDD and VSS, and the benches fed their clock drivers from an ideal supply.
+     - minor
+     - About 150 pF of nfet gate capacitors in separate instances, sized so that the 3 pC drawn at the sampling edge at ff_hot moves VDD by about 20 mV. The whole-stage benches feed their drivers through 0.5 ohm of their own.
+     - ``overstress``, ``function``
+   * - 36
+     - Found in the review of the landed stage. The array's dither steps had no mismatch row, and P1 refers the backend to the DAC step through them.
+     - serious
+     - A fixed-seed run of 10 samples reads each dither step against 25, 12.5 and 6.25 mV through the DAC step, with the ladder and both arrays, against the budget's 0.2% for P1. Every step is short by a systematic 0.02 to 0.03 mV (-0.58% on the 6.25 mV step without mismatch), half of which grows with the top plates' level. Not fixed.
+     - ``dither_step_error`` (new own row, missed, pending)
+   * - 37
+     - Found in the review of the landed stage. The trim spanned -6.3% to +5.3% against the architecture's +-8%, with steps that shrank with the code, and the amplifier's own gain drifted 0.63% at ff, -20 C and 1.89 V, a crossing that no corner ran.
+     - serious
+     - Each trim bit adds conductance across the degeneration and opens a PMOS-switched res_high_po_0p69 branch across the outputs, whose effects curve opposite ways, so the steps are nearly equal. The bleeds are 30 x 40/4, which doubles their output resistance.
+     - ``trim_range`` and ``amplifier_gain_drift`` (new own rows, the drift at every corner over -20 and 85 C and 1.71 and 1.89 V), ``trim_step``
+   * - 38
+     - Found in the review of the landed stage. The amplifier's offset had no row, and its 3 sigma was 8.9 mV against the 5 mV that the budget leaves it. ``amplifier_dc`` set the inputs with controlled sources copying VCMA.
+     - serious
+     - Loads of three strings of three units a side and tail degeneration of fifteen strings of three 2 um units, because the kit gives each resistor's contact head a large mismatch. The DC bench drives the inputs through the kit's switches from VCMA onto the array's capacitance.
+     - ``amplifier_offset`` (new own row, 10 samples)
+   * - 39
+     - Found in the review of the landed stage. ``measure.startup`` judged each copy against its own final value, so a copy stuck at low current counted as started. ``noise.spice`` multiplied a kit capacitor with m, which the kit's capacitor ignores, and the kT/C terms took nominal capacitances.
+     - minor
+     - Every copy is judged against the median of the copies, with a test of a stuck copy. The decoupling is five instances, the kT/C terms take the capacitances at the corner, and the noise test's answer is typed from the noise budget.
+     - ``bias_startup``, ``input_noise``, unit tests
+   * - 40
+     - Found while extending the trim: 1.41 um output-trim segments raised the settling error at ss_cold to 1.71 mV against 1.6 mV.
+     - serious
+     - Segments of 0.69 um.
+     - ``settling``
+   * - 41
+     - Found by a separate review pass of the changes to the architecture in rows 26 to 40. At ss, 85 C, 1.71 V and low R the pair current rises to 1.07 mA (0.77 mA at tt) and the bleeds carry 0.60 mA, so at 0.2 V of differential input the falling side's cascode and tail and the rising side's bleed leave saturation. The output falls 5.5% short of linear against 1.9% at tt, and after a correction fused at 27 C about 3.2 mV stays at the architecture's peak amplifier input.
+     - serious
+     - Open. Room in the stack at 1.71 V (wider tail, cascode and bleed devices), or a bound on how far the constant-gm current climbs at low R and high temperature. Listed with the crossing runs in ``signoff/pending``.
+     - ``crossing_runs`` (``amplifier_dc`` at ss, 85 C, 1.71 V, low R)
+   * - 42
+     - Found by the same review pass. All six stress decks (full scale and beyond it at every corner) were stopped by the machine's memory at about 1.3 GB each in a whole run, beside the aperture's fifteen decks, so the 1.98 V rule had no figure for the changed cells.
+     - serious
+     - The command benches' decks take one of as many machine-wide slots as there are cores before they start. Rerun after the comparator change below: 1.953 V at tt, 1.951 V at ss_cold and 1.978 V at ff_hot (the arrays' clock buffer).
+     - ``overstress``
+   * - 43
+     - Found by the same review pass. The comparator's new held-decision latch raised qb only through its 0.42/1 um keeper, so at ss_cold D fell 4.55 ns after CKC, and in two of thirty mismatch samples the latch fell back when DN reset, which left no threshold.
+     - serious
+     - Each side has a 1/0.15 um pmos that drives the opposite node while its decision is high. Both samples decide at ss_cold after the change.
+     - ``threshold_1`` to ``threshold_6`` at ss_cold
+   * - 44
+     - Found by the same review pass. ``bias_startup`` judges only the core current, while from zero the amplifier's outputs reach their common mode after about 5 us at tt and 7.5 us at ss_cold, because the 7 uA error amplifier slews pbias across the bleeds' 9,800 um^2 of gate.
+     - minor
+     - Open. Judge the output common mode as well, and speed up pbias. Listed in ``signoff/pending``.
+     - ``bias_startup`` with the output common mode (not built)
+   * - 45
+     - Found by the same review pass. The backend load's delayed pulls on the boot plate, the well and ctl stayed on for about 1.9 ns into track at ss_cold while the input ties conducted, which drew 0.33 pC from the input.
+     - minor
+     - Each of those pulls is in series with a device on ckbb or ckb, so it lets go at once when track starts. ``backend_track`` reads 1.93, 2.08 and 0.71 mV at the three corners.
+     - ``backend_track``, ``settling``

@@ -1,6 +1,7 @@
-"""Writes the README's table of results from a signoff run's values.csv and signoff/pending."""
+"""Writes the README's table of results from a signoff run's report.json and values.csv."""
 
 import csv
+import json
 import sys
 import tomllib
 from pathlib import Path
@@ -16,13 +17,13 @@ def rows():
     return specs
 
 
-def pending():
-    listed = {}
-    for line in (ROOT / "signoff/pending").read_text().splitlines():
-        if line.strip():
-            key, _, reason = line.partition(" ")
-            listed[key] = reason.strip()
-    return listed
+def statuses(report_path):
+    """Each row's status as signoff judged it in the run, and the pending reason it printed."""
+    report = json.loads(Path(report_path).read_text())
+    items = report.get("checks", {}).get("spec", {}).get("items")
+    if not items:
+        raise SystemExit(f"{report_path}: the report has no spec items")
+    return {item["name"]: (item["status"], item.get("pending")) for item in items}
 
 
 def limit(spec):
@@ -36,11 +37,10 @@ def limit(spec):
     return f"{text} {unit}".strip()
 
 
-def met(spec, value):
-    return spec.get("min", -float("inf")) <= value <= spec.get("max", float("inf"))
-
-
-def table(values_path):
+def table(folder):
+    folder = Path(folder)
+    values_path = folder / "spec" / "values.csv"
+    judged = statuses(folder / "report.json")
     values = {}
     notes = {}
     with open(values_path, newline="") as handle:
@@ -49,7 +49,6 @@ def table(values_path):
             values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
             if statistic:
                 notes[record["row"]] = statistic
-    listed = pending()
     lines = ["| Row | Limit | tt | ss_cold | ff_hot | Status |", "|---|---|---|---|---|---|"]
     for spec in rows():
         if spec.get("stretch"):
@@ -65,13 +64,17 @@ def table(values_path):
                 cells.append(f"{found[0]:.4g}")
             else:
                 cells.append(f"{min(found):.4g} to {max(found):.4g}")
-        key = f"stage:spec:{name}"
-        if not measured:
-            status = "pending, not built" if key in listed else "not measured"
-        elif key in listed:
-            status = "missed, pending"
-        else:
+        if name not in judged:
+            raise SystemExit(f"signoff's report has no row {name}")
+        verdict, reason = judged[name]
+        if verdict == "pass":
             status = "met"
+        elif not measured and reason and reason.startswith("not built"):
+            status = "not built, pending"
+        elif not measured:
+            status = "no value, pending" if reason else "no value"
+        else:
+            status = "missed, pending" if reason else "missed"
         if name in notes:
             status += f" ({notes[name]})"
         lines.append(f"| {name} | {limit(spec)} | " + " | ".join(cells) + f" | {status} |")
@@ -80,5 +83,5 @@ def table(values_path):
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        sys.exit("usage: python3 doc/results.py build/signoff/stage/spec/values.csv")
+        sys.exit("usage: python3 doc/results.py build/signoff/stage")
     print(table(sys.argv[1]))

@@ -5,7 +5,7 @@ import os
 import numpy as np
 
 from measure import spice
-from measure.conversions import conversion_table
+from measure.conversions import SAVED, after_lead_in, conversion_table
 from measure.records import MeasurementError, crossings, emit, main_guard, read_raw, value_at
 
 SLOPE = 50e6
@@ -23,13 +23,15 @@ CONTROL = """
 .control
 set filetype=binary
 option klu
-save v(vinp) v(vinn) v(ckt) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(dith2) v(dith1) v(dith0)
-+ v(xbackendp.hold) v(xbackendn.hold)
+save {saved}
 tran 20p {stop}n 0 47p
-write aperture.raw
+write {name}.raw
 .endc
 .end
 """
+
+
+LEAD_IN = ("static", 0.0, 0.0)
 
 
 def schedule():
@@ -38,6 +40,18 @@ def schedule():
     plan += [("rise", THRESHOLD, offset) for offset in OFFSETS]
     plan += [("fall", THRESHOLD, offset) for offset in OFFSETS]
     return plan
+
+
+def decks(plan):
+    """The schedule in decks that run side by side, the calibration in one and each half of each ramp
+    direction in another, every deck starting with a static lead-in conversion."""
+    static = [entry for entry in plan if entry[0] == "static"]
+    groups = [static]
+    for kind in ("rise", "fall"):
+        ramps = [entry for entry in plan if entry[0] == kind]
+        half = (len(ramps) + 1) // 2
+        groups += [ramps[:half], ramps[half:]]
+    return [[LEAD_IN] + group for group in groups if group]
 
 
 def waveform(plan, tfirst=TFIRST, period=PERIOD):
@@ -109,56 +123,67 @@ def flip_delay(crossing_delays, decisions_up, rising):
     return 0.5 * (crossing_delays[flips[0]] + crossing_delays[flips[0] + 1])
 
 
-def skew(record, plan, vdd):
-    table = conversion_table(record, vdd)
-    if len(table["vin"]) != len(plan):
-        raise MeasurementError(f"{len(table['vin'])} conversions where {len(plan)} were planned")
+def ramp_points(record, plan, lines, vdd):
+    """Crossing and sampling delays, decisions and directions of one deck's ramp conversions."""
+    table = after_lead_in(conversion_table(record, vdd))
+    ramps = plan[1:]
+    if len(table["vin"]) != len(ramps):
+        raise MeasurementError(f"{len(table['vin'])} conversions where {len(ramps)} were planned")
     time = record["time"]
     vin = record["v(vinp)"] - record["v(vinn)"]
-    calibration = len(CALIBRATION)
-    lines = calibration_lines(table, calibration)
-    ramps = range(calibration, len(plan))
-    held = held_inputs(table, lines, ramps)
-
-    sampled = []
-    crossing = []
-    for count, index in enumerate(ramps):
+    held = held_inputs(table, lines, range(len(ramps)))
+    sampled, crossing = [], []
+    for index, (kind, _, _) in enumerate(ramps):
         edge = table["time"][index]
         window = (time > edge - 2 * SPAN) & (time < edge + 2 * SPAN)
         segment_time, segment_vin = time[window], vin[window]
-        rising = plan[index][0] == "rise"
+        rising = kind == "rise"
         if not rising:
             segment_vin = -segment_vin
-        level = held[count] if rising else -held[count]
+        level = held[index] if rising else -held[index]
         hits = crossings(segment_time, segment_vin, level, "rise")
         through = crossings(segment_time, segment_vin, THRESHOLD if rising else -THRESHOLD, "rise")
         if hits.size != 1 or through.size != 1:
             raise MeasurementError("a ramp does not pass its held value and the threshold once")
         sampled.append(hits[0] - edge)
         crossing.append(through[0] - edge)
-    sampled = np.array(sampled)
-    crossing = np.array(crossing)
-    up = table["code"][list(ramps)] > COMPARATOR
-    rising = np.array([plan[index][0] == "rise" for index in ramps])
+    up = table["code"] > COMPARATOR
+    rising = np.array([kind == "rise" for kind, _, _ in ramps])
+    return np.array(sampled), np.array(crossing), up, rising
+
+
+def skew(runs, vdd):
+    """The comparator's and the array's sampling delays from (record, plan) pairs, the first the calibration."""
+    calibration_record, calibration_plan = runs[0]
+    table = after_lead_in(conversion_table(calibration_record, vdd))
+    if len(table["vin"]) != len(calibration_plan) - 1:
+        raise MeasurementError("the calibration deck lost a conversion")
+    lines = calibration_lines(table, len(table["vin"]))
+    parts = [ramp_points(record, plan, lines, vdd) for record, plan in runs[1:]]
+    sampled, crossing, up, rising = (np.concatenate(values) for values in zip(*parts))
     comparator = 0.5 * (flip_delay(crossing[rising], up[rising], True)
                         + flip_delay(crossing[~rising], up[~rising], False))
-    array = float(np.mean(sampled))
-    return comparator, array, float(np.std(sampled))
+    return comparator, float(np.mean(sampled)), float(np.std(sampled))
 
 
 def report():
     vdd = float(spice.environment("SIGNOFF_VDD"))
-    plan = schedule()
-    points = waveform(plan)
-    stimulus = (pwl("vinp", "vinp_src", points, 1) + pwl("vinn", "vinn_src", points, -1)
-                + "vdith dith_src 0 0\nrdith2 dith_src dith2_src 1\nrdith1 dith_src dith1_src 1\n"
-                + "rdith0 dith_src dith0_src 1\n.param trim3=1 trim2=0 trim1=0 trim0=0\n")
-    stop = (TFIRST + (len(plan) - 1) * PERIOD + 27e-9) * 1e9
-    deck = ("aperture: comparators against the array with a moving input\n" + spice.header()
-            + spice.netlist("benches/fixtures.spice", "benches/stage_rig.spice", "benches/stage_clocks.spice")
-            + stimulus + CONTROL.format(stop=f"{stop:.1f}"))
-    folder = spice.run(deck, "aperture")
-    comparator, array, spread = skew(read_raw(os.path.join(folder, "aperture.raw")), plan, vdd)
+    runs = decks(schedule())
+    jobs = []
+    for index, plan in enumerate(runs):
+        points = waveform(plan)
+        stimulus = (pwl("vinp", "vinp_src", points, 1) + pwl("vinn", "vinn_src", points, -1)
+                    + "vdith dith_src 0 0\nrdith2 dith_src dith2_src 1\nrdith1 dith_src dith1_src 1\n"
+                    + "rdith0 dith_src dith0_src 1\n.param trim3=1 trim2=0 trim1=0 trim0=0\n")
+        stop = (TFIRST + (len(plan) - 1) * PERIOD + 28e-9) * 1e9
+        name = f"aperture_{index}"
+        deck = ("aperture: comparators against the array with a moving input\n" + spice.header()
+                + spice.netlist("benches/fixtures.spice", "benches/stage_rig.spice", "benches/stage_clocks.spice")
+                + stimulus + CONTROL.format(stop=f"{stop:.1f}", saved=SAVED, name=name))
+        jobs.append((deck, name))
+    folder = spice.run_many(jobs)
+    records = [read_raw(os.path.join(folder, f"{name}.raw")) for _, name in jobs]
+    comparator, array, spread = skew(list(zip(records, runs)), vdd)
     emit("comparator_delay_ps", 1e12 * comparator)
     emit("array_delay_ps", 1e12 * array)
     emit("array_spread_ps", 1e12 * spread)

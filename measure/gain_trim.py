@@ -5,7 +5,7 @@ import os
 import numpy as np
 
 from measure import spice
-from measure.conversions import conversion_table
+from measure.conversions import SAVED, after_lead_in, conversion_table
 from measure.records import MeasurementError, emit, main_guard, read_raw
 
 TARGET = 4.0
@@ -15,9 +15,9 @@ TRIM_VDD = 1.8
 INPUTS = (-0.08, 0.08)
 
 STIMULUS = """
-* two conversions in the middle code with one dither pattern held
-vinp vinp_src 0 pwl(0 {low_p} {{tfirst+27n}} {low_p} {{tfirst+28n}} {high_p})
-vinn vinn_src 0 pwl(0 {low_n} {{tfirst+27n}} {low_n} {{tfirst+28n}} {high_n})
+* a lead-in and two conversions in the middle code with one dither pattern held
+vinp vinp_src 0 pwl(0 {low_p} {{tfirst+period+27n}} {low_p} {{tfirst+period+28n}} {high_p})
+vinn vinn_src 0 pwl(0 {low_n} {{tfirst+period+27n}} {low_n} {{tfirst+period+28n}} {high_n})
 vdith2 dith2_src 0 {{vdd}}
 vdith1 dith1_src 0 0
 vdith0 dith0_src 0 0
@@ -28,9 +28,8 @@ CONTROL = """
 .control
 set filetype=binary
 option klu
-save v(vinp) v(vinn) v(ckt) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(dith2) v(dith1) v(dith0)
-+ v(xbackendp.hold) v(xbackendn.hold)
-tran 20p 110n 0 97p
+save {saved}
+tran 1n 160n 0 1n
 write {name}.raw
 .endc
 .end
@@ -88,7 +87,7 @@ def gain_deck(code, temp, vdd, name):
               "high_p": 0.9 + INPUTS[1] / 2, "high_n": 0.9 - INPUTS[1] / 2}
     return ("gain_trim: residue gain at one trim code\n" + spice.header(temp, vdd)
             + spice.netlist("benches/fixtures.spice", "benches/stage_rig.spice", "benches/stage_clocks.spice")
-            + STIMULUS.format(**bits, **levels) + CONTROL.format(name=name))
+            + STIMULUS.format(**bits, **levels) + CONTROL.format(name=name, saved=SAVED))
 
 
 def stage_gains(codes, temp, vdd, prefix):
@@ -99,7 +98,8 @@ def stage_gains(codes, temp, vdd, prefix):
         names = [f"{prefix}_{code:02d}" for code in batch]
         folder = spice.run_many([(gain_deck(code, temp, vdd, name), name) for code, name in zip(batch, names)])
         for name in names:
-            gains.append(secant_gain(conversion_table(read_raw(os.path.join(folder, f"{name}.raw")), vdd)))
+            table = conversion_table(read_raw(os.path.join(folder, f"{name}.raw")), vdd)
+            gains.append(secant_gain(after_lead_in(table)))
     return gains
 
 

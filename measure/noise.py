@@ -7,8 +7,8 @@ import numpy as np
 from measure.records import MeasurementError, column, emit, main_guard, read_wrdata, run_folder
 
 BOLTZMANN = 1.380649e-23
-SAMPLING_CAPACITANCE = 2.0e-12
-BACKEND_CAPACITANCE = 100e-15
+# the array samples on 32 units of 5.45 um a side
+SAMPLING_UNITS = 32
 LOWEST_FREQUENCY = 1e4
 RESISTOR_NOISE_TOLERANCE = 0.2
 
@@ -29,15 +29,31 @@ def low_frequency_gain(frequency, gain, at=LOWEST_FREQUENCY):
     return float(np.interp(at, frequency, gain))
 
 
-def input_noise(output_rms, gain, temperature):
-    """Total noise at the stage input: the amplifier's, the sampling kT/C and the backend's over the gain."""
+def input_noise(output_rms, gain, temperature, sampling_capacitance, backend_capacitance):
+    """Total noise at the stage input: the amplifier's, the sampling kT/C and the backend's over the gain.
+
+    Both capacitances are a side, at the corner.
+    """
     if gain <= 0:
         raise MeasurementError("the stage gain is not positive")
+    if sampling_capacitance <= 0 or backend_capacitance <= 0:
+        raise MeasurementError("a sampling capacitance is not positive")
     kt = BOLTZMANN * (temperature + 273.15)
     amplifier = output_rms / gain
-    sampling = 2 * kt / SAMPLING_CAPACITANCE
-    backend = 2 * kt / BACKEND_CAPACITANCE / gain ** 2
+    sampling = 2 * kt / sampling_capacitance
+    backend = 2 * kt / backend_capacitance / gain ** 2
     return amplifier, float(np.sqrt(amplifier ** 2 + sampling + backend))
+
+
+def corner_capacitances(record):
+    """Sampling and backend capacitance a side, from the lone array unit and backend capacitor at the corner."""
+    unit = float(column(record, "sampleunitc")[0])
+    backend = float(column(record, "backendc")[0])
+    # the kit's mim is about 2 fF/um^2, so a reading outside half to twice that is a broken analysis
+    for name, value, area in (("array unit", unit, 5.45 ** 2), ("backend", backend, 7.0 ** 2)):
+        if not 1e-15 * area < value < 4e-15 * area:
+            raise MeasurementError(f"the {name} capacitor reads {value:.3g} F")
+    return SAMPLING_UNITS * unit, backend
 
 
 def resistor_noise_ratio(unit_dc, unit_noise, temperature):
@@ -67,8 +83,11 @@ def main():
 
     output_rms = integrated(column(spectrum, "frequency"), column(spectrum, "onoise_spectrum"))
     gain = low_frequency_gain(column(response, "frequency"), column(response, "stagegain"))
-    amplifier, total = input_noise(output_rms, gain, temperature)
+    sampling_capacitance, backend_capacitance = corner_capacitances(
+        read_wrdata(os.path.join(folder, "capacitance.txt")))
+    amplifier, total = input_noise(output_rms, gain, temperature, sampling_capacitance, backend_capacitance)
     emit("stage_gain", gain)
+    emit("sampling_capacitance_pf", 1e12 * sampling_capacitance)
     emit("amplifier_noise_uv", 1e6 * amplifier)
     emit("input_noise_uv", 1e6 * total)
 

@@ -9,7 +9,8 @@ from measure.records import (MeasurementError, crossings, emit, main_guard, read
                              run_folder, value_at)
 
 WINDOW = 22e-9
-HELD = ("v(xbackendp.hold)", "v(xbackendn.hold)")
+# read at the amplifier's outputs, where the backend samples, with the backend load attached
+RESIDUE = ("v(vresp)", "v(vresn)")
 
 
 def last_decision(record, start, vdd):
@@ -46,13 +47,13 @@ def report():
     record = read_raw(os.path.join(run_folder(), "settling.raw"))
     vdd = supply_voltage()
     time = record["time"]
-    for name in ("v(ckt)",) + HELD:
+    for name in ("v(ckt)",) + RESIDUE:
         if name not in record:
             raise MeasurementError(f"the record has no vector {name}")
     edges = crossings(time, record["v(ckt)"], 0.5 * vdd, "fall")
     if edges.size != 2:
         raise MeasurementError(f"expected two sampling edges, found {edges.size}")
-    residue = record[HELD[0]] - record[HELD[1]]
+    residue = record[RESIDUE[0]] - record[RESIDUE[1]]
     previous = value_at(time, residue, edges[1])
     decision = last_decision(record, edges[1], vdd)
     error, final, drift = settling_error(time, residue, decision)

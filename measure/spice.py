@@ -1,8 +1,12 @@
 """Decks that a command bench writes and runs itself, on the header and netlist that signoff hands it."""
 
+import fcntl
+import functools
 import os
 import re
 import subprocess
+import tempfile
+import time
 
 from measure.records import MeasurementError
 
@@ -70,8 +74,11 @@ def standard_cells(needed, defined):
     return "".join(blocks)
 
 
+@functools.lru_cache(maxsize=None)
 def netlist(*bench_files):
-    """Cells from signoff, the stage above them, the bench files, and any standard cell they need."""
+    """Cells from signoff, the stage above them, the bench files, and any standard cell they need.
+
+    It is read once a process, because the command benches write a deck for every run from it."""
     with open(environment("SIGNOFF_NETLIST")) as handle:
         cells = handle.read()
     parts = [cells]
@@ -88,23 +95,65 @@ def run(deck, name, folder=None):
     return run_many([(deck, name)], folder)
 
 
+SLOTS = os.path.join(tempfile.gettempdir(), "astute-residue-stage-slots")
+
+
+def try_slot(slots=None):
+    """An exclusive lock on a free one of as many slot files as the machine has cores, or None.
+
+    The command benches' decks run side by side while signoff runs other benches on every core, and a
+    whole-stage deck holds up to 1.3 GB, so all command benches of one machine share one set of slots."""
+    slots = slots or os.cpu_count() or 1
+    os.makedirs(SLOTS, exist_ok=True)
+    for index in range(slots):
+        handle = open(os.path.join(SLOTS, f"slot{index}"), "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return handle
+        except OSError:
+            handle.close()
+    return None
+
+
+def slot(slots=None):
+    """A slot, waiting until one is free."""
+    while True:
+        handle = try_slot(slots)
+        if handle is not None:
+            return handle
+        time.sleep(0.5)
+
+
 def run_many(decks, folder=None):
-    """Write and run several decks side by side in the run folder; any ngspice error fails."""
+    """Write and run several decks side by side in the run folder, each in a slot; any ngspice error fails."""
     folder = folder or environment("SIGNOFF_DIR")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
+    waiting = list(decks)
     running = []
-    for deck, name in decks:
-        path = os.path.join(folder, f"{name}.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        log = open(os.path.join(folder, f"{name}.log"), "w")
-        process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        running.append((name, process, log))
+    finished = []
+    while waiting or running:
+        while waiting:
+            lock = slot() if not running else try_slot()
+            if lock is None:
+                break
+            deck, name = waiting.pop(0)
+            path = os.path.join(folder, f"{name}.sp")
+            with open(path, "w") as handle:
+                handle.write(deck)
+            log = open(os.path.join(folder, f"{name}.log"), "w")
+            process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            running.append((name, process, log, lock))
+        for entry in list(running):
+            if entry[1].poll() is not None:
+                running.remove(entry)
+                entry[2].close()
+                entry[3].close()
+                finished.append(entry)
+        if running:
+            time.sleep(0.2)
     failures = []
-    for name, process, log in running:
-        process.wait()
-        log.close()
+    for name, process, log, _ in finished:
         with open(os.path.join(folder, f"{name}.log")) as handle:
             problems = [line for line in handle
                         if re.search(r"\berror\b|simulation interrupted|timestep too small", line, re.I)]

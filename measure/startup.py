@@ -24,12 +24,19 @@ def supply_time(time, supply):
     return float(rising[0])
 
 
-def settle_time(time, bias, band=BAND):
-    """When the bias enters and stays within the band around its final value; the record's end if it never runs."""
-    final = bias[-1]
-    if final < RUNNING:
+def reference_level(finals):
+    """The median of the copies' final levels, which a copy stuck at low current cannot pull along."""
+    finals = np.asarray(finals, dtype=float)
+    if finals.size < 3:
+        raise MeasurementError("at least three copies are needed to judge each against the others")
+    return float(np.median(finals))
+
+
+def settle_time(time, bias, reference, band=BAND):
+    """When the bias enters and stays within the band around the reference; the record's end if it never does."""
+    if reference < RUNNING:
         return float(time[-1])
-    outside = np.nonzero(np.abs(bias / final - 1) > band)[0]
+    outside = np.nonzero(np.abs(bias / reference - 1) > band)[0]
     if len(outside) == 0:
         return float(time[0])
     last = outside[-1]
@@ -38,16 +45,19 @@ def settle_time(time, bias, band=BAND):
     return float(time[last + 1])
 
 
-def startup(time, supply, bias):
-    return max(0.0, settle_time(time, bias) - supply_time(time, supply))
+def startup(time, supply, bias, reference):
+    return max(0.0, settle_time(time, bias, reference) - supply_time(time, supply))
 
 
 def main():
     record = read_wrdata(os.path.join(run_folder(), "startup.txt"))
     time = column(record, "time")
+    biases = {index: column(record, f"bias{index}") for _, index in CASES}
+    reference = reference_level([bias[-1] for bias in biases.values()])
+    emit("bias_reference_v", reference)
     worst = 0.0
     for name, index in CASES:
-        seconds = startup(time, column(record, f"supply{index}"), column(record, f"bias{index}"))
+        seconds = startup(time, column(record, f"supply{index}"), biases[index], reference)
         emit(f"startup_{name}_us", 1e6 * seconds)
         worst = max(worst, seconds)
     emit("startup_us", 1e6 * worst)

@@ -1,4 +1,4 @@
-"""Largest voltage across any MOS or capacitor terminal pair of the stage over a full-scale run."""
+"""Largest voltage across any MOS or capacitor terminal pair of the stage, at full scale and 0.1 V past it."""
 
 import itertools
 import os
@@ -16,11 +16,14 @@ TERMINALS = (
 )
 GROUND = {"0", "gnd"}
 
+# full scale, and 0.1 V past it differentially
+CASES = (("full_scale", 0.4), ("over_range", 0.45))
+
 STIMULUS = """
-* full-scale sine near Nyquist with the dither toggling every conversion
-vinp vinp_src 0 sin(0.9 0.4 {31/(64*period)} 0 0 0)
-vinn vinn_src 0 sin(0.9 -0.4 {31/(64*period)} 0 0 0)
-vdith dith_src 0 pulse({vdd} 0 {tfirst+30n} 100p 100p {50n-100p} 100n)
+* sine near Nyquist with the dither toggling every conversion
+vinp vinp_src 0 sin(0.9 {amplitude} {{31/(64*period)}} 0 0 0)
+vinn vinn_src 0 sin(0.9 -{amplitude} {{31/(64*period)}} 0 0 0)
+vdith dith_src 0 pulse({{vdd}} 0 {{tfirst+30n}} 100p 100p {{50n-100p}} 100n)
 rdith2 dith_src dith2_src 1
 rdith1 dith_src dith1_src 1
 rdith0 dith_src dith0_src 1
@@ -30,9 +33,9 @@ rdith0 dith_src dith0_src 1
 CONTROL = """
 .control
 set filetype=binary
-option klu
+option klu method=gear
 tran 20p 430n 0 97p
-write stress.raw
+write {name}.raw
 .endc
 .end
 """
@@ -132,8 +135,18 @@ def devices(subcircuits, top, root):
     return found
 
 
-def worst_pair(found, record):
-    """Largest terminal-pair voltage over the record, and where it occurs."""
+def block_of(name, root):
+    """The instance directly under root that holds a device, such as xstage.xcomp1."""
+    parts = name.split(".")
+    if parts[0] != root or len(parts) < 3:
+        return name
+    return ".".join(parts[:2])
+
+
+def worst_pair(found, record, blocks=None):
+    """Largest terminal-pair voltage over the record, and where it occurs.
+
+    Where blocks is a dictionary, it also receives the worst value and pair of each block under the root."""
     cache = {}
 
     def voltage(node):
@@ -154,17 +167,41 @@ def worst_pair(found, record):
                 cache[key] = float(np.max(np.abs(voltage(first) - voltage(second))))
             if cache[key] > worst[0]:
                 worst = (cache[key], f"{name} ({first}, {second})")
+            if blocks is not None:
+                block = block_of(name, name.split(".")[0])
+                if cache[key] > blocks.get(block, (-1.0, None))[0]:
+                    blocks[block] = (cache[key], f"{name} ({first}, {second})")
     return worst
+
+
+def worst_case(results):
+    """The case, value and pair with the largest terminal-pair voltage, from (case, value, pair) triples."""
+    if not results:
+        raise MeasurementError("no stress case was read")
+    return max(results, key=lambda result: result[1])
 
 
 def report():
     text = spice.netlist("benches/fixtures.spice", "benches/stage_rig.spice", "benches/stage_clocks.spice")
-    deck = "stress: full-scale run for terminal-pair voltages\n" + spice.header() + text + STIMULUS + CONTROL
-    folder = spice.run(deck, "stress")
+    decks = []
+    for name, amplitude in CASES:
+        deck = (f"stress: {name} run for terminal-pair voltages\n" + spice.header() + text
+                + STIMULUS.format(amplitude=amplitude) + CONTROL.format(name=name))
+        decks.append((deck, name))
+    folder = spice.run_many(decks)
     subcircuits, top = parse(text)
     found = devices(subcircuits, top, "xstage")
-    value, where = worst_pair(found, read_raw(os.path.join(folder, "stress.raw")))
-    print(f"# {len(found)} devices, worst pair {where}")
+    results = []
+    for name, _ in CASES:
+        blocks = {}
+        value, where = worst_pair(found, read_raw(os.path.join(folder, f"{name}.raw")), blocks)
+        print(f"# {name}: {len(found)} devices, worst pair {where}")
+        for block in sorted(blocks):
+            print(f"# {name} {block}: {blocks[block][0]:.4f} V at {blocks[block][1]}")
+        emit(f"{name}_max_terminal_v", value)
+        results.append((name, value, where))
+    case, value, where = worst_case(results)
+    print(f"# worst of both: {case}, {where}")
     emit("devices_checked", len(found))
     emit("max_terminal_v", value)
 

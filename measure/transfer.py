@@ -1,6 +1,7 @@
-"""DC transfer of the residue amplifier: gain, departure from an odd fifth-order fit, and the gain trim."""
+"""DC transfer of the residue amplifier: gain, departure from an odd fifth-order fit, the gain trim, its drift and the offset."""
 
 import os
+import sys
 
 import numpy as np
 
@@ -9,6 +10,7 @@ from measure.records import MeasurementError, column, emit, main_guard, read_wrd
 FULL_RESIDUE = 0.8
 NOMINAL_CODE = 8
 CODES = 16
+REFERENCE_SUPPLY = 1.8
 
 
 def knee_error(vin, residue, full=FULL_RESIDUE):
@@ -39,13 +41,35 @@ def code_gains(vin, residue, codes):
 
 
 def trim_figures(gains):
+    """Steps between adjacent codes, and the range as a fraction of its middle on each side."""
     steps = 100 * (gains[1:] / gains[:-1] - 1)
+    middle = (gains[0] + gains[-1]) / 2
     return {
         "trim_step_max_pct": steps.max(),
         "trim_step_min_pct": steps.min(),
-        "trim_low_pct": 100 * (gains[0] / gains[NOMINAL_CODE] - 1),
-        "trim_high_pct": 100 * (gains[-1] / gains[NOMINAL_CODE] - 1),
+        "trim_range_pct": 100 * (gains[-1] - gains[0]) / (gains[-1] + gains[0]),
+        "trim_middle_gain": middle,
     }
+
+
+def drift(gains, reference):
+    """Largest change of any code's gain against the same code at 27 C and 1.8 V, in percent, with its code."""
+    change = 100 * (np.asarray(gains) / np.asarray(reference) - 1)
+    code = int(np.argmax(np.abs(change)))
+    return float(abs(change[code])), code
+
+
+def offset(vin, residue):
+    """Input-referred offset, in volts, and the gain, from a straight line through a sweep across the zero."""
+    if len(vin) < 3 or np.ptp(vin) <= 0:
+        raise MeasurementError("the offset sweep has no input span")
+    slope, intercept = np.polyfit(vin, residue, 1)
+    if slope <= 0:
+        raise MeasurementError("the offset sweep has no positive gain")
+    crossing = -intercept / slope
+    if not vin.min() < crossing < vin.max():
+        raise MeasurementError("the residue does not cross zero inside the offset sweep")
+    return float(crossing), float(slope)
 
 
 def main():
@@ -65,5 +89,31 @@ def main():
         emit(name, value)
 
 
+def main_drift():
+    folder = run_folder()
+    trim = read_wrdata(os.path.join(folder, "trim.txt"))
+    gains = code_gains(column(trim, "v-sweep"), column(trim, "residue"), column(trim, "trimcode"))
+    reference = read_wrdata(os.path.join(folder, "trim_reference.txt"))
+    supply = column(reference, "supply")
+    if np.any(np.abs(supply - REFERENCE_SUPPLY) > 1e-6):
+        raise MeasurementError("the drift's reference sweep did not run at 1.8 V")
+    reference_gains = code_gains(column(reference, "v-sweep"), column(reference, "residue"),
+                                 column(reference, "trimcode"))
+    change, code = drift(gains, reference_gains)
+    emit("gain_drift_pct", change)
+    emit("gain_drift_code", code)
+
+
+def main_offset():
+    record = read_wrdata(os.path.join(run_folder(), "offset.txt"))
+    crossing, slope = offset(column(record, "v-sweep"), column(record, "residue"))
+    emit("offset_mv", 1e3 * crossing)
+    emit("offset_gain", slope)
+
+
+MODES = {(): main, ("offset",): main_offset, ("drift",): main_drift}
+
 if __name__ == "__main__":
-    main_guard(main)
+    if tuple(sys.argv[1:]) not in MODES:
+        sys.exit(f"usage: python3 -m measure.transfer [offset | drift], not {' '.join(sys.argv[1:])}")
+    main_guard(MODES[tuple(sys.argv[1:])])

@@ -4,18 +4,26 @@
 + TRIM3 TRIM2 TRIM1 TRIM0 D5 D4 D3 D2 D1 D0 VRESP VRESN
 
 * sampler and array, P side
-xsamplep VDD VSS cks_late inp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bootstrap_switch
+xsamplep VDD VSS cks_late inp bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 trackp bootstrap_switch
 xarrayp VDD VSS ckt_late cks_late topp vcma refp refn vcm vdp vdn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9
-+ up1 up2 up3 up4 up5 up6 dn1 dn2 dn3 dn4 dn5 dn6 DITH2 DITH1 DITH0 capacitor_dac
++ up1 up2 up3 up4 up5 up6 dn1 dn2 dn3 dn4 dn5 dn6 DITH2 DITH1 DITH0 trackp capacitor_dac
 
 * sampler and array, N side with the references swapped
-xsamplen VDD VSS cks_late inn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bootstrap_switch
+xsamplen VDD VSS cks_late inn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 trackn bootstrap_switch
 xarrayn VDD VSS ckt_late cks_late topn vcma refn refp vcm vdn vdp bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9
-+ up1 up2 up3 up4 up5 up6 dn1 dn2 dn3 dn4 dn5 dn6 DITH2 DITH1 DITH0 capacitor_dac
++ up1 up2 up3 up4 up5 up6 dn1 dn2 dn3 dn4 dn5 dn6 DITH2 DITH1 DITH0 trackn capacitor_dac
 
 * array sampling edges, delayed to the comparators' effective sampling instant
-xdelayt CKT VSS VSS VDD VDD ckt_late sky130_fd_sc_hd__clkdlybuf4s15_1
-xdelays CKS VSS VSS VDD VDD cks_late sky130_fd_sc_hd__clkdlybuf4s15_1
+* an rc of the comparators' strobe poly into a mim ahead of two inverters, about 0.23 ns at tt,
+* follows their strobe delay over the corners and keeps the pins' fast edges off the first gate
+xrdlyt CKT ckt_rc VSS sky130_fd_pr__res_high_po_0p35 L=3 mult=1
+xcdlyt ckt_rc VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xidlyt1 ckt_rc VSS VSS VDD VDD ckt_b sky130_fd_sc_hd__inv_2
+xidlyt2 ckt_b VSS VSS VDD VDD ckt_late sky130_fd_sc_hd__inv_4
+xrdlys CKS cks_rc VSS sky130_fd_pr__res_high_po_0p35 L=3 mult=1
+xcdlys cks_rc VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xidlys1 cks_rc VSS VSS VDD VDD cks_b sky130_fd_sc_hd__inv_2
+xidlys2 cks_b VSS VSS VDD VDD cks_late sky130_fd_sc_hd__inv_4
 
 * sub-ADC
 xladder VREFP VREFN VSS t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 threshold_ladder
@@ -91,5 +99,26 @@ xdecvcma2 vcma VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 xdecvcma3 vcma VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 xdecvcma4 vcma VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 xdecvcma5 vcma VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+
+* supply decoupling, nfet gate capacitance of about 8.4 pF each, 150 pF in all
+* sized so that the 3 pC drawn within 3 ns of the sampling edge at ff_hot moves VDD by 20 mV
+xdecvdd1 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xdecvdd2 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xdecvdd3 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xdecvdd4 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xdecvdd5 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xdecvdd6 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xdecvdd7 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xdecvdd8 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xdecvdd9 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xdecvdd10 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xdecvdd11 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xdecvdd12 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xdecvdd13 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xdecvdd14 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xdecvdd15 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xdecvdd16 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xdecvdd17 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xdecvdd18 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 L=10 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 
 .ends residue_stage

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.records import MeasurementError
-from measure.stress import devices, parse, worst_pair
+from measure.stress import CASES, STIMULUS, devices, parse, worst_case, worst_pair
 
 NETLIST = """
 .subckt boot VDD VSS IN G
@@ -59,3 +59,39 @@ def test_missing_node_fails():
 def test_unterminated_subcircuit_fails():
     with pytest.raises(MeasurementError):
         parse(".subckt a x y\nr1 x y 1k\n")
+
+
+def test_worst_pair_of_each_block():
+    found = devices(*parse(NETLIST), "xstage")
+    blocks = {}
+    worst_pair(found, record_with(2.5, 3.2), blocks)
+    assert blocks["xstage.x1"][0] == pytest.approx(2.5)
+    assert blocks["xstage.x2"][0] == pytest.approx(3.2)
+    blocks = {}
+    worst_pair(found, record_with(3.2, 2.5), blocks)
+    assert blocks["xstage.x1"][0] == pytest.approx(3.2)
+    assert blocks["xstage.x2"][0] == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_case_in_either_order(order):
+    results = [("full_scale", 1.95, "xstage.x1.xm1 (a, b)"), ("over_range", 2.05, "xstage.x2.xm1 (c, d)")]
+    if order:
+        results.reverse()
+    case, value, where = worst_case(results)
+    assert case == "over_range"
+    assert value == pytest.approx(2.05)
+    assert "x2" in where
+
+
+def test_no_case_fails():
+    with pytest.raises(MeasurementError):
+        worst_case([])
+
+
+def test_over_range_stimulus_is_past_full_scale():
+    amplitudes = dict(CASES)
+    assert 2 * amplitudes["full_scale"] == pytest.approx(0.8)
+    assert 2 * amplitudes["over_range"] == pytest.approx(0.9)
+    text = STIMULUS.format(amplitude=amplitudes["over_range"])
+    assert "sin(0.9 0.45 " in text and "sin(0.9 -0.45 " in text

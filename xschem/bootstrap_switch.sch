@@ -26,24 +26,19 @@ C {sky130_stdcells/buf_1.sym} 820 0 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=V
 C {devices/lab_pin.sym} 780 0 0 0 {name=l3 sig_type=std_logic lab=CKS}
 C {devices/lab_pin.sym} 860 0 2 0 {name=l4 sig_type=std_logic lab=trkd}
 T {copy of trk for the nor, keeps its miller kick off the pair} 780 80 0 0 0.2 0.2 {}
-C {sky130_stdcells/and2_2.sym} 1240 0 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1180 -20 0 0 {name=l5 sig_type=std_logic lab=CKS}
-C {devices/lab_pin.sym} 1180 20 0 0 {name=l6 sig_type=std_logic lab=trk}
-C {devices/lab_pin.sym} 1300 0 2 0 {name=l7 sig_type=std_logic lab=rel}
-T {pmos release: falls with trk, rises after trk so the control node never overshoots} 1200 80 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1660 0 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_1.sym} 1660 0 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l8 sig_type=std_logic lab=CKS}
-C {devices/lab_pin.sym} 1700 0 2 0 {name=l9 sig_type=std_logic lab=late}
-T {holds off the capacitor ground until the gate is down} 1620 80 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1700 0 2 0 {name=l9 sig_type=std_logic lab=late_a}
+T {drives the delay line} 1620 80 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 2080 0 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2020 -20 0 0 {name=l10 sig_type=std_logic lab=CKS}
 C {devices/lab_pin.sym} 2020 20 0 0 {name=l11 sig_type=std_logic lab=trkd}
 C {devices/lab_pin.sym} 2140 0 2 0 {name=l12 sig_type=std_logic lab=dis}
 T {gate discharge: after the pmos gate is released, off at once when cks rises} 2040 80 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 2500 0 0 0 {name=x3b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2460 0 0 0 {name=l13 sig_type=std_logic lab=late}
-C {devices/lab_pin.sym} 2540 0 2 0 {name=l14 sig_type=std_logic lab=hold}
-T {grounds the boot capacitor once the gate is down, released at once when cks rises} 2460 80 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_2.sym} 2500 0 0 0 {name=x3b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2460 0 0 0 {name=l13 sig_type=std_logic lab=down}
+C {devices/lab_pin.sym} 2540 0 2 0 {name=l14 sig_type=std_logic lab=TRACKING}
+T {high while the switch gate is up, to the array and the hold gate} 2460 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 0 0 0 {name=Cboot model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 -30 0 0 {name=l15 sig_type=std_logic lab=boot}
 C {devices/lab_pin.sym} 2920 30 0 0 {name=l16 sig_type=std_logic lab=base}
@@ -102,7 +97,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 840 290 2 0 {name=l25 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 800 320 0 0 {name=l26 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 840 350 2 0 {name=l27 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 840 350 2 0 {name=l27 sig_type=std_logic lab=vin_tie}
 C {devices/lab_pin.sym} 840 320 2 0 {name=l28 sig_type=std_logic lab=body}
 T {ties the capacitor bottom to the input, slow enough (about 1 ns) for the gate to follow boot} 880 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 320 0 0 {name=Mgateon
@@ -183,7 +178,7 @@ C {devices/lab_pin.sym} 2520 320 2 0 {name=l44 sig_type=std_logic lab=VDD}
 T {turns the gate pmos off in hold, 1 um keeps its edge kick on the node small} 2560 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2920 320 0 0 {name=Mprotect
 L=0.15
-W=10
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -199,10 +194,10 @@ C {devices/lab_pin.sym} 2940 290 2 0 {name=l45 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 2900 320 0 0 {name=l46 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2940 350 2 0 {name=l47 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 2940 320 2 0 {name=l48 sig_type=std_logic lab=mid}
-T {gate at vdd in series splits vin + vdd; own isolated p-well on its source} 2980 360 0 0 0.2 0.2 {}
+T {gate at vdd in series splits vin + vdd; own isolated p-well on its source; wide so the discharge is quick} 2980 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 320 0 0 {name=Mdischarge
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -218,7 +213,7 @@ C {devices/lab_pin.sym} 3360 290 2 0 {name=l49 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 3320 320 0 0 {name=l50 sig_type=std_logic lab=dis}
 C {devices/lab_pin.sym} 3360 350 2 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3360 320 2 0 {name=l52 sig_type=std_logic lab=VSS}
-T {a fifth of the protect device, so it stays a follower and sees under 1.98 v; about 0.3 ns} 3400 360 0 0 0.2 0.2 {}
+T {a fifth of the protect device, so it stays a follower and sees under 1.98 v; about 0.2 ns} 3400 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 640 0 0 {name=Mbodyin
 L=0.15
 W=2
@@ -235,7 +230,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 610 2 0 {name=l53 sig_type=std_logic lab=body}
 C {devices/lab_pin.sym} 380 640 0 0 {name=l54 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 420 670 2 0 {name=l55 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 420 670 2 0 {name=l55 sig_type=std_logic lab=vin_tie}
 C {devices/lab_pin.sym} 420 640 2 0 {name=l56 sig_type=std_logic lab=body}
 T {body follows the input in track, only the well capacitance to charge} 460 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 640 0 0 {name=Mbodyoff
@@ -467,3 +462,194 @@ C {devices/capa.sym} 400 1280 0 0 {name=Cvinwire m=1 value=15f footprint=1206 de
 C {devices/lab_pin.sym} 400 1250 0 0 {name=l109 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 400 1310 0 0 {name=l110 sig_type=std_logic lab=VSS}
 T {wire load estimate, input along the ten switches} 460 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1600 0 0 {name=Rlate
+L=16
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 400 1570 0 0 {name=l5001 sig_type=std_logic lab=late_a}
+C {devices/lab_pin.sym} 400 1630 0 0 {name=l5002 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l5003 sig_type=std_logic lab=VSS}
+T {about 15 kohm into the capacitor below: near 1 ns each way at tt, past the gate discharge at every corner} 360 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 1600 0 0 {name=Clate model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1570 0 0 {name=l5004 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 820 1630 0 0 {name=l5005 sig_type=std_logic lab=VSS}
+T {about 35 ff} 780 1680 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1240 1600 0 0 {name=x4b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1200 1600 0 0 {name=l5006 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 1280 1600 2 0 {name=l5007 sig_type=std_logic lab=late}
+T {delayed cks, holds the capacitor ground through the gate charge} 1200 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 1600 0 0 {name=Msensen
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 1570 2 0 {name=l5008 sig_type=std_logic lab=down}
+C {devices/lab_pin.sym} 1680 1630 2 0 {name=l5009 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1640 1600 0 0 {name=l5010 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1680 1600 2 0 {name=l5011 sig_type=std_logic lab=VSS}
+T {gate sense: twice the pmos, trips near 0.6 v on mid, which follows the gate once it is below vdd - vt} 1620 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 1600 0 0 {name=Msensep
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 1630 2 0 {name=l5012 sig_type=std_logic lab=down}
+C {devices/lab_pin.sym} 2100 1570 2 0 {name=l5013 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2060 1600 0 0 {name=l5014 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 2100 1600 2 0 {name=l5015 sig_type=std_logic lab=VDD}
+T {half the nmos so the trip point sits low; mid never passes vdd - vt, so it only leaks in track} 2040 1680 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_2.sym} 2500 1600 0 0 {name=xhold VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2440 1580 0 0 {name=l5016 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 2440 1620 0 0 {name=l5017 sig_type=std_logic lab=TRACKING}
+C {devices/lab_pin.sym} 2560 1600 2 0 {name=l5018 sig_type=std_logic lab=hold}
+T {hold: asserted as soon as the gate is down, released after the delay; late falls last, so it drives the top device} 2460 1680 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2920 1600 0 0 {name=xtien VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2880 1600 0 0 {name=l5019 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 2960 1600 2 0 {name=l5020 sig_type=std_logic lab=tien}
+T {tie gate follows the hold release} 2880 1680 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 3340 1600 0 0 {name=xtiep VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 3300 1600 0 0 {name=l5021 sig_type=std_logic lab=tien}
+C {devices/lab_pin.sym} 3380 1600 2 0 {name=l5022 sig_type=std_logic lab=tiep}
+T {tie pmos one stage later} 3300 1680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1920 0 0 {name=Mtien
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1890 2 0 {name=l5023 sig_type=std_logic lab=vin_tie}
+C {devices/lab_pin.sym} 420 1950 2 0 {name=l5024 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 380 1920 0 0 {name=l5025 sig_type=std_logic lab=tien}
+C {devices/lab_pin.sym} 420 1920 2 0 {name=l5026 sig_type=std_logic lab=VSS}
+T {tie gate: the ties see the input only once the capacitor ground is off} 360 2000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 1920 0 0 {name=Mtiep
+L=0.15
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 840 1950 2 0 {name=l5027 sig_type=std_logic lab=vin_tie}
+C {devices/lab_pin.sym} 840 1890 2 0 {name=l5028 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 800 1920 0 0 {name=l5029 sig_type=std_logic lab=tiep}
+C {devices/lab_pin.sym} 840 1920 2 0 {name=l5030 sig_type=std_logic lab=VDD}
+T {pmos half of the tie gate for inputs near 1.3 v} 780 2000 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1240 1920 0 0 {name=xcksb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1200 1920 0 0 {name=l5031 sig_type=std_logic lab=CKS}
+C {devices/lab_pin.sym} 1280 1920 2 0 {name=l5032 sig_type=std_logic lab=cks_b}
+T {clock inverse for the release gate} 1200 2000 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_1.sym} 1660 1920 0 0 {name=xtrkl VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1620 1920 0 0 {name=l5033 sig_type=std_logic lab=trk}
+C {devices/lab_pin.sym} 1700 1920 2 0 {name=l5034 sig_type=std_logic lab=trk_late}
+T {holds the boost start back one stage, so the reference switches of the array have let go first} 1620 2000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1920 0 0 {name=Mrelgn
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 1890 2 0 {name=l5035 sig_type=std_logic lab=rel}
+C {devices/lab_pin.sym} 2100 1950 2 0 {name=l5036 sig_type=std_logic lab=trk_late}
+C {devices/lab_pin.sym} 2060 1920 0 0 {name=l5037 sig_type=std_logic lab=CKS}
+C {devices/lab_pin.sym} 2100 1920 2 0 {name=l5038 sig_type=std_logic lab=VSS}
+T {pmos release as a pass gate: follows trk_late while cks is high and drops one stage after cks falls; no stack node to pump} 2040 2000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1920 0 0 {name=Mrelgp
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 1950 2 0 {name=l5039 sig_type=std_logic lab=rel}
+C {devices/lab_pin.sym} 2520 1890 2 0 {name=l5040 sig_type=std_logic lab=trk_late}
+C {devices/lab_pin.sym} 2480 1920 0 0 {name=l5041 sig_type=std_logic lab=cks_b}
+C {devices/lab_pin.sym} 2520 1920 2 0 {name=l5042 sig_type=std_logic lab=VDD}
+T {twice the nmos, passes the high level} 2460 2000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2920 1920 0 0 {name=Mrelgz
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2940 1890 2 0 {name=l5043 sig_type=std_logic lab=rel}
+C {devices/lab_pin.sym} 2940 1950 2 0 {name=l5044 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2900 1920 0 0 {name=l5045 sig_type=std_logic lab=cks_b}
+C {devices/lab_pin.sym} 2940 1920 2 0 {name=l5046 sig_type=std_logic lab=VSS}
+T {pulls the release low one stage after cks falls, ahead of the discharge} 2880 2000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3340 1920 0 0 {name=Mloadtrk
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3360 1890 2 0 {name=l5047 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3360 1950 2 0 {name=l5048 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3320 1920 0 0 {name=l5049 sig_type=std_logic lab=trk_late}
+C {devices/lab_pin.sym} 3360 1920 2 0 {name=l5050 sig_type=std_logic lab=VSS}
+T {gate load of about 35 ff: adds to the hold-back and keeps the buffer output from overshooting the rail on its fast input edge} 3300 2000 0 0 0.2 0.2 {}
+C {devices/opin.sym} -200 560 0 0 {name=p15 lab=TRACKING}

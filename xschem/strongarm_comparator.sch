@@ -19,7 +19,7 @@ T {pre_n falls and pre_p rises when (inp - inn) - (refp - refn) > 0; ox then fal
 T {the pins see only the preamplifier gates; the latch kicks pre_p and pre_n} -400 -1020 0 0 0.2 0.2 {}
 T {the reset is fed through rreset, because a fast reset pushed pre_p, pre_n and ox up to 0.5 v above vdd} -400 -980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -400 0 0 {name=Rbiasa
-L=120
+L=80
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -28,14 +28,14 @@ C {devices/lab_pin.sym} 0 -370 0 0 {name=l2 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=VSS}
 T {bias current (vdd - vgs) / r, same poly as the loads so the gain holds over corners} 70 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -200 0 0 {name=Rbiasb
-L=340
+L=380
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l4 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l5 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {sets the cascode gate about 0.65 v above the bias} 70 -220 0 0 0.2 0.2 {}
+T {sets the cascode gate high enough that the pair on the 1.15 v tap keeps its drain in saturation at ss_cold} 70 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=Mdecap
 L=2
 W=2
@@ -56,8 +56,8 @@ C {devices/lab_pin.sym} 20 -570 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l10 sig_type=std_logic lab=VSS}
 T {holds vcas against the latch kick through the cascodes} 70 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mbias
-L=2
-W=2
+L=1
+W=48
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -71,12 +71,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 170 0 1 {name=l11 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l12 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l13 sig_type=std_logic lab=bias_m}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {mirror reference, long for matching and output resistance} 70 180 0 0 0.2 0.2 {}
+T {mirror reference, upper half of a self-cascode like the tails} 70 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Mtaila
-L=2
-W=8
+L=1
+W=240
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -90,12 +90,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 370 0 1 {name=l15 sig_type=std_logic lab=tail_a}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l16 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l17 sig_type=std_logic lab=tail_am}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {tail of the inp/refp pair, wide for a small saturation voltage at 0.65 v input} 70 380 0 0 0.2 0.2 {}
+T {tail of the inp/refp pair, upper half of a self-cascode: five times the reference, wide for headroom under a 0.6 v input at ss_cold} 70 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mtailb
-L=2
-W=8
+L=1
+W=240
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -109,13 +109,13 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 570 0 1 {name=l19 sig_type=std_logic lab=tail_b}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l20 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l21 sig_type=std_logic lab=tail_bm}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {tail of the inn/refn pair, as mtaila} 70 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=Minp
-L=1
-W=8
-nf=2
+L=0.75
+W=24
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -129,12 +129,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l23 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l24 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l25 sig_type=std_logic lab=tail_a}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {input pair, low vt for headroom at 0.65 v} 870 -20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l26 sig_type=std_logic lab=tail_a}
+T {input pair, low vt, body on its source in an own p-well: both pairs then share one gm at any tap level} 870 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=Mrefp
-L=1
-W=8
-nf=2
+L=0.75
+W=24
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -148,12 +148,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} 820 170 0 1 {name=l27 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l28 sig_type=std_logic lab=REFP}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l29 sig_type=std_logic lab=tail_a}
-C {devices/lab_pin.sym} 820 200 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l30 sig_type=std_logic lab=tail_a}
 T {as minp} 870 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=Minn
-L=1
-W=8
-nf=2
+L=0.75
+W=24
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -167,12 +167,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} 820 370 0 1 {name=l31 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l32 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l33 sig_type=std_logic lab=tail_b}
-C {devices/lab_pin.sym} 820 400 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 400 0 1 {name=l34 sig_type=std_logic lab=tail_b}
 T {as minp} 870 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=Mrefn
-L=1
-W=8
-nf=2
+L=0.75
+W=24
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -186,7 +186,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 820 570 0 1 {name=l35 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l36 sig_type=std_logic lab=REFN}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l37 sig_type=std_logic lab=tail_b}
-C {devices/lab_pin.sym} 820 600 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l38 sig_type=std_logic lab=tail_b}
 T {as minp} 870 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1200 0 0 {name=Mcasn
 L=0.15
@@ -227,16 +227,16 @@ C {devices/lab_pin.sym} 820 1430 0 1 {name=l45 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 820 1400 0 1 {name=l46 sig_type=std_logic lab=VSS}
 T {as mcasn} 870 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 800 0 0 {name=Rloadp
-L=32
+L=36
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 800 770 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 830 0 0 {name=l48 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l49 sig_type=std_logic lab=VSS}
-T {load, 32 um of 0.35 um poly: a gain of about 3 from each pair at its tail current} 870 780 0 0 0.2 0.2 {}
+T {load, 36 um of 0.35 um poly: a gain of about 5, its lag set against the strobe delay} 870 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 1000 0 0 {name=Rloadn
-L=32
+L=36
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -539,17 +539,17 @@ C {devices/lab_pin.sym} 2420 170 0 1 {name=l114 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 200 0 1 {name=l115 sig_type=std_logic lab=VDD}
 T {strobe buffer, as mbufan} 2470 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 800 0 0 {name=Rdelay
-L=24
+L=35
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2400 770 0 0 {name=l116 sig_type=std_logic lab=ckn}
 C {devices/lab_pin.sym} 2400 830 0 0 {name=l117 sig_type=std_logic lab=ckd}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l118 sig_type=std_logic lab=VSS}
-T {strobe delay, 24 um: the latch then reads the input as it was about 0.17 ns after ckc, with the arrays} 2470 780 0 0 0.2 0.2 {}
+T {strobe delay, 35 um into 1.5/1.2: the latch then reads the input as it was about 0.2 ns after ckc, with the arrays} 2470 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=Mdelay
 L=1.2
-W=1
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -657,10 +657,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3220 370 0 1 {name=l139 sig_type=std_logic lab=nbx}
-C {devices/lab_pin.sym} 3180 400 0 0 {name=l140 sig_type=std_logic lab=obx}
+C {devices/lab_pin.sym} 3180 400 0 0 {name=l140 sig_type=std_logic lab=oy}
 C {devices/lab_pin.sym} 3220 430 0 1 {name=l141 sig_type=std_logic lab=nsx}
 C {devices/lab_pin.sym} 3220 400 0 1 {name=l142 sig_type=std_logic lab=VSS}
-T {nand, series nmos: threshold above the inverter's, so a metastable latch drives neither output} 3270 380 0 0 0.2 0.2 {}
+T {nand, series nmos: threshold above the inverter's, so a metastable latch drives neither output; oy falls last, so it drives the top device} 3270 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 600 0 0 {name=Mndxb
 L=0.15
 W=1
@@ -676,7 +676,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3220 570 0 1 {name=l143 sig_type=std_logic lab=nsx}
-C {devices/lab_pin.sym} 3180 600 0 0 {name=l144 sig_type=std_logic lab=oy}
+C {devices/lab_pin.sym} 3180 600 0 0 {name=l144 sig_type=std_logic lab=obx}
 C {devices/lab_pin.sym} 3220 630 0 1 {name=l145 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3220 600 0 1 {name=l146 sig_type=std_logic lab=VSS}
 T {nand, as mndxa} 3270 580 0 0 0.2 0.2 {}
@@ -809,7 +809,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 4020 370 0 1 {name=l171 sig_type=std_logic lab=nby}
-C {devices/lab_pin.sym} 3980 400 0 0 {name=l172 sig_type=std_logic lab=oby}
+C {devices/lab_pin.sym} 3980 400 0 0 {name=l172 sig_type=std_logic lab=ox}
 C {devices/lab_pin.sym} 4020 430 0 1 {name=l173 sig_type=std_logic lab=nsy}
 C {devices/lab_pin.sym} 4020 400 0 1 {name=l174 sig_type=std_logic lab=VSS}
 T {nand, as mndxa} 4070 380 0 0 0.2 0.2 {}
@@ -828,7 +828,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 4020 570 0 1 {name=l175 sig_type=std_logic lab=nsy}
-C {devices/lab_pin.sym} 3980 600 0 0 {name=l176 sig_type=std_logic lab=ox}
+C {devices/lab_pin.sym} 3980 600 0 0 {name=l176 sig_type=std_logic lab=oby}
 C {devices/lab_pin.sym} 4020 630 0 1 {name=l177 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4020 600 0 1 {name=l178 sig_type=std_logic lab=VSS}
 T {nand, as mndxa} 4070 580 0 0 0.2 0.2 {}
@@ -908,17 +908,291 @@ C {devices/lab_pin.sym} 3980 1400 0 0 {name=l192 sig_type=std_logic lab=nby}
 C {devices/lab_pin.sym} 4020 1370 0 1 {name=l193 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 4020 1400 0 1 {name=l194 sig_type=std_logic lab=VDD}
 T {output driver, as moutxp} 4070 1380 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 4800 0 0 0 {name=xheld VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 4740 -20 0 0 {name=l195 sig_type=std_logic lab=DN}
-C {devices/lab_pin.sym} 4740 20 0 0 {name=l196 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 4860 0 0 1 {name=l197 sig_type=std_logic lab=q}
-T {sr latch, set by up and reset by dn; holds d while both are low} 4870 -20 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 4800 200 0 0 {name=xheldb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 4740 180 0 0 {name=l198 sig_type=std_logic lab=UP}
-C {devices/lab_pin.sym} 4740 220 0 0 {name=l199 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 4860 200 0 1 {name=l200 sig_type=std_logic lab=qb}
-T {sr latch, as xheld} 4870 180 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 4800 400 0 0 {name=xdout VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 4760 400 0 0 {name=l201 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 4840 400 0 1 {name=l202 sig_type=std_logic lab=D}
 T {drives d to the macro edge, and keeps that load off the latch} 4870 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 0 0 0 {name=Mbiasm
+L=4
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5620 -30 0 1 {name=l1001 sig_type=std_logic lab=bias_m}
+C {devices/lab_pin.sym} 5580 0 0 0 {name=l1002 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} 5620 30 0 1 {name=l1003 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5620 0 0 1 {name=l1004 sig_type=std_logic lab=VSS}
+T {lower half of the reference, long, in triode} 5670 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 200 0 0 {name=Mtailam
+L=4
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5620 170 0 1 {name=l1005 sig_type=std_logic lab=tail_am}
+C {devices/lab_pin.sym} 5580 200 0 0 {name=l1006 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} 5620 230 0 1 {name=l1007 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5620 200 0 1 {name=l1008 sig_type=std_logic lab=VSS}
+T {lower half of the tail: the self-cascode keeps the current within 2% from 0.12 to 0.6 v} 5670 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 400 0 0 {name=Mtailbm
+L=4
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5620 370 0 1 {name=l1009 sig_type=std_logic lab=tail_bm}
+C {devices/lab_pin.sym} 5580 400 0 0 {name=l1010 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} 5620 430 0 1 {name=l1011 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5620 400 0 1 {name=l1012 sig_type=std_logic lab=VSS}
+T {as mtailam} 5670 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 600 0 0 {name=Mcapreset
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5620 570 0 1 {name=l1013 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5580 600 0 0 {name=l1014 sig_type=std_logic lab=vreset}
+C {devices/lab_pin.sym} 5620 630 0 1 {name=l1015 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5620 600 0 1 {name=l1016 sig_type=std_logic lab=VSS}
+T {holds vreset against the reset devices' charge at the strobe} 5670 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 0 0 0 {name=Msetn
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4820 -30 0 1 {name=l1017 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 4780 0 0 0 {name=l1018 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 4820 30 0 1 {name=l1019 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4820 0 0 1 {name=l1020 sig_type=std_logic lab=VSS}
+T {held decision: up pulls qb low, the keepers hold it while up and dn are low; no series stack} 4870 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 200 0 0 {name=Mresetn
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4820 170 0 1 {name=l1021 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 4780 200 0 0 {name=l1022 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 4820 230 0 1 {name=l1023 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4820 200 0 1 {name=l1024 sig_type=std_logic lab=VSS}
+T {as msetn, dn pulls q low} 4870 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 400 0 0 {name=Mkeepqn
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4820 370 0 1 {name=l1025 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 4780 400 0 0 {name=l1026 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 4820 430 0 1 {name=l1027 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4820 400 0 1 {name=l1028 sig_type=std_logic lab=VSS}
+T {keeper nmos, strong, so qb stays above -0.1 v as up falls} 4870 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 600 0 0 {name=Mkeepqp
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4820 570 0 1 {name=l1029 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4780 600 0 0 {name=l1030 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 4820 630 0 1 {name=l1031 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 4820 600 0 1 {name=l1032 sig_type=std_logic lab=VDD}
+T {keeper pmos, weak, so msetn and mresetn flip the latch} 4870 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 800 0 0 {name=Mkeepbn
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4820 770 0 1 {name=l1033 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 4780 800 0 0 {name=l1034 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 4820 830 0 1 {name=l1035 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4820 800 0 1 {name=l1036 sig_type=std_logic lab=VSS}
+T {as mkeepqn} 4870 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 1000 0 0 {name=Mkeepbp
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4820 970 0 1 {name=l1037 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4780 1000 0 0 {name=l1038 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 4820 1030 0 1 {name=l1039 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 4820 1000 0 1 {name=l1040 sig_type=std_logic lab=VDD}
+T {as mkeepqp} 4870 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 1200 0 0 {name=Msetp
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4820 1170 0 1 {name=l2001 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4780 1200 0 0 {name=l2002 sig_type=std_logic lab=nby}
+C {devices/lab_pin.sym} 4820 1230 0 1 {name=l2003 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 4820 1200 0 1 {name=l2004 sig_type=std_logic lab=VDD}
+T {drives qb up while DN is high, 1/0.15: through the 0.42/1 keeper alone d took 3 ns at ss_cold and a short dn let the latch fall back} 4870 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 1400 0 0 {name=Mresetp
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4820 1370 0 1 {name=l2005 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4780 1400 0 0 {name=l2006 sig_type=std_logic lab=nbx}
+C {devices/lab_pin.sym} 4820 1430 0 1 {name=l2007 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 4820 1400 0 1 {name=l2008 sig_type=std_logic lab=VDD}
+T {drives q up while UP is high, as msetp} 4870 1380 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6400 0 0 0 {name=Cwtaila m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 6400 -30 0 0 {name=l1041 sig_type=std_logic lab=tail_a}
+C {devices/lab_pin.sym} 6400 30 0 0 {name=l1042 sig_type=std_logic lab=VSS}
+T {p-well of the inp/refp pair to its deep n-well, estimate (not in the model)} 6460 10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6400 200 0 0 {name=Cwtailb m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 6400 170 0 0 {name=l1043 sig_type=std_logic lab=tail_b}
+C {devices/lab_pin.sym} 6400 230 0 0 {name=l1044 sig_type=std_logic lab=VSS}
+T {as cwtaila} 6460 210 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6400 400 0 0 {name=Cwprep m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 6400 370 0 0 {name=l1045 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 6400 430 0 0 {name=l1046 sig_type=std_logic lab=VSS}
+T {wire load estimate, preamplifier output to the latch input} 6460 410 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6400 600 0 0 {name=Cwpren m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 6400 570 0 0 {name=l1047 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 6400 630 0 0 {name=l1048 sig_type=std_logic lab=VSS}
+T {wire load estimate, as cwprep} 6460 610 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6400 800 0 0 {name=Cwox m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 6400 770 0 0 {name=l1049 sig_type=std_logic lab=ox}
+C {devices/lab_pin.sym} 6400 830 0 0 {name=l1050 sig_type=std_logic lab=VSS}
+T {wire load estimate, latch node to the decode} 6460 810 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6400 1000 0 0 {name=Cwoy m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 6400 970 0 0 {name=l1051 sig_type=std_logic lab=oy}
+C {devices/lab_pin.sym} 6400 1030 0 0 {name=l1052 sig_type=std_logic lab=VSS}
+T {wire load estimate, as cwox} 6460 1010 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6400 1200 0 0 {name=Cwckr m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 6400 1170 0 0 {name=l1053 sig_type=std_logic lab=ckr}
+C {devices/lab_pin.sym} 6400 1230 0 0 {name=l1054 sig_type=std_logic lab=VSS}
+T {wire load estimate, strobe to the tail switch and the four resets} 6460 1210 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6400 1400 0 0 {name=Cwup m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 6400 1370 0 0 {name=l1055 sig_type=std_logic lab=UP}
+C {devices/lab_pin.sym} 6400 1430 0 0 {name=l1056 sig_type=std_logic lab=VSS}
+T {wire load estimate, up to the cell edge and the held decision} 6460 1410 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6400 1600 0 0 {name=Cwdn m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 6400 1570 0 0 {name=l1057 sig_type=std_logic lab=DN}
+C {devices/lab_pin.sym} 6400 1630 0 0 {name=l1058 sig_type=std_logic lab=VSS}
+T {wire load estimate, as cwup} 6460 1610 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6400 1800 0 0 {name=Cwd m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 6400 1770 0 0 {name=l1059 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 6400 1830 0 0 {name=l1060 sig_type=std_logic lab=VSS}
+T {wire load estimate, d to the cell edge} 6460 1810 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6400 2000 0 0 {name=Cwq m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 6400 1970 0 0 {name=l1100 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 6400 2030 0 0 {name=l1101 sig_type=std_logic lab=VSS}
+T {held decision node with its wiring; the gate coupling of the other side pulled it 0.2 v below ground as it fell} 6460 2010 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6400 2200 0 0 {name=Cwqb m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 6400 2170 0 0 {name=l1102 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 6400 2230 0 0 {name=l1103 sig_type=std_logic lab=VSS}
+T {as cwq} 6460 2210 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6400 2400 0 0 {name=Cwnbx m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 6400 2370 0 0 {name=l1104 sig_type=std_logic lab=nbx}
+C {devices/lab_pin.sym} 6400 2430 0 0 {name=l1105 sig_type=std_logic lab=VSS}
+T {wire load estimate, nand output to the output driver; the top device's gate lifted it 0.1 v above vdd at reset} 6460 2410 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6400 2600 0 0 {name=Cwnby m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 6400 2570 0 0 {name=l1106 sig_type=std_logic lab=nby}
+C {devices/lab_pin.sym} 6400 2630 0 0 {name=l1107 sig_type=std_logic lab=VSS}
+T {as cwnbx} 6460 2610 0 0 0.2 0.2 {}

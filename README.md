@@ -10,67 +10,94 @@ astute-residue-stage is a SKY130 hard macro: the first stage of a 10-bit, 20 MS/
  VREFP/VREFN ── threshold_ladder ──────────┘ (dither references)
 ```
 
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V | analog supply; the macro carries about 150 pF of its own decoupling |
+| VINP, VINN | in | 0.9 V +- 50 mV common mode, 1.6 Vpp differential | input, sampled by the array and watched by the comparators |
+| VREFP, VREFN, VCM | in | 1.3, 0.5, 0.9 V | DAC references and ladder, from the chip's reference buffer |
+| CKT, CKS, CKC | in | 1.8 V logic | top-plate sample, bottom-plate track, comparator strobe |
+| DITH[2:0] | in | 1.8 V logic | dither bits for the next hold phase (r_i = +1 when DITH[i] is high, v = x - s) |
+| TRIM[3:0] | in | 1.8 V logic, static | gain trim code, gain rising with the code |
+| D[5:0] | out | 1.8 V logic | thermometer code, valid by +2.5 ns |
+| VRESP, VRESN | out | +-0.8 V differential | residue into the backend's sampling switch and capacitor |
+
+The thresholds move by at most 2 mV over the input common-mode range (row `threshold_common_mode`). The power figure is the net power into VDD, VREFP, VREFN and VCM over the counted conversions of the near-Nyquist sine, so the current that VREFN returns to its source counts as negative power.
+
 ## Results
 
-The table below is written by `python3 doc/results.py build/signoff/stage/spec/values.csv` from the figures of one `signoff run signoff/stage.toml`, the run named under it. Each figure is on the schematic netlists, at the corner of its column; rows with mismatch give the mean minus and plus 3 sigma over their 30 samples. A row is met when signoff judged it so; a missed row is listed in `signoff/pending` with its figure and reason, and a row marked not built has no bench yet.
+The table below is written by `python3 doc/results.py build/signoff/stage` from signoff's report and figures of one `signoff run signoff/stage.toml`, the run named under it, and every status is signoff's own verdict in that run. Each figure is on the schematic netlists, at the corner of its column; rows with mismatch give the mean minus and plus 3 sigma over their samples, and rows with a range give the least and greatest value over their supply and temperature points. A missed row is listed in `signoff/pending` with its figure and reason, and a row marked not built has no bench yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| residue_gain | 3.88 to 4.12 V/V | 3.989 | 3.79 | 3.986 | missed, pending |
-| settling | at most 1.6 mV |  | 1.11 |  | met |
-| threshold_1 | -45 to 45 mV | -31.44 to 40.64 | -30.5 to 39.04 | -35.13 to 45.07 | missed, pending (3sigma of 30 samples) |
-| threshold_2 | -45 to 45 mV | -24.95 to 30.49 | -23.2 to 28.67 | -27.66 to 33.33 | met (3sigma of 30 samples) |
-| threshold_3 | -45 to 45 mV | -26.94 to 28.34 | -24.68 to 26.15 | -29.73 to 31.19 | met (3sigma of 30 samples) |
-| threshold_4 | -45 to 45 mV | -28.98 to 28.84 | -27.34 to 27.28 | -31.23 to 31.16 | met (3sigma of 30 samples) |
-| threshold_5 | -45 to 45 mV | -37.17 to 31.04 | -34.74 to 29.34 | -40.55 to 33.48 | met (3sigma of 30 samples) |
-| threshold_6 | -45 to 45 mV | -32.33 to 21.99 | -30.74 to 21.4 | -34.86 to 23.26 | met (3sigma of 30 samples) |
-| input_noise | at most 250 uV rms | 181.5 | 174.8 | 188 | met |
-| power | at most 4 mW | 3.848 |  |  | met |
-| function_typical | at most 20 mV | 13.2 |  |  | met |
-| function | at most 20 mV | 4.396 | 4.575 | 6.29 | met |
-| residue_range | at most 0.8 V | 0.6776 | 0.6783 | 0.6665 | met |
-| overstress | at most 1.98 V | 2.125 | 2.139 | 2.21 | missed, pending |
-| output_cm_loop | at least 60 degrees | 85.52 | 85.7 | 85.53 | met |
-| bias_startup | at most 5 us | 0.5172 | 0.7277 | 0.3742 | met |
-| sndr | at least 56 dB |  |  |  | pending, not built |
-| sndr_mismatch | at least 56 dB |  |  |  | pending, not built |
-| residue_range_mismatch | at most 0.8 V |  |  |  | pending, not built |
-| trim_third_order | at most 1 |  |  |  | pending, not built |
-| model_agreement | at most 1 % |  |  |  | pending, not built |
-| estimator_bit_exact | at most 0 |  |  |  | pending, not built |
-| estimator_a3_positive | at most 10 % |  |  |  | pending, not built |
-| estimator_a3_negative | at most 10 % |  |  |  | pending, not built |
-| estimator_a5_positive | at most 10 % |  |  |  | pending, not built |
-| estimator_a5_negative | at most 10 % |  |  |  | pending, not built |
-| logic_bench | at most 0 |  |  |  | pending, not built |
-| logic_reset | at most 0 |  |  |  | pending, not built |
-| flow_setup_slow | at least 0 ns |  |  |  | pending, not built |
-| flow_hold_slow | at least 0 ns |  |  |  | pending, not built |
-| flow_setup_fast | at least 0 ns |  |  |  | pending, not built |
-| flow_hold_fast | at least 0 ns |  |  |  | pending, not built |
-| flow_violations | at most 0 |  |  |  | pending, not built |
+| residue_gain | 3.88 to 4.12 V/V | 4.005 | 3.981 | 3.996 | met |
+| settling | at most 1.6 mV |  | 0.6157 |  | met |
+| threshold_1 | -45 to 45 mV | -23.67 to 28.33 | -23.52 to 27.58 | -24.06 to 29.66 | met (3sigma of 30 samples) |
+| threshold_2 | -45 to 45 mV | -13.42 to 19.75 | -12.88 to 18.61 | -13.97 to 20.77 | met (3sigma of 30 samples) |
+| threshold_3 | -45 to 45 mV | -16.9 to 17.5 | -16.66 to 17.19 | -18.11 to 18.78 | met (3sigma of 30 samples) |
+| threshold_4 | -45 to 45 mV | -17.07 to 19.2 | -16.54 to 18.74 | -18.38 to 20.85 | met (3sigma of 30 samples) |
+| threshold_5 | -45 to 45 mV | -18.89 to 16.02 | -18.35 to 15.75 | -20.24 to 16.97 | met (3sigma of 30 samples) |
+| threshold_6 | -45 to 45 mV | -23.82 to 22.02 | -23.1 to 21.9 | -25.13 to 22.86 | met (3sigma of 30 samples) |
+| input_noise | at most 250 uV rms | 167.4 | 157.4 | 177.8 | met |
+| power | at most 4 mW | 3.911 |  |  | met |
+| function_typical | at most 20 mV | 3.937 |  |  | met |
+| function | at most 20 mV | 5.877 | 3.658 | 9.616 | met |
+| residue_range | at most 0.8 V | 0.6526 | 0.6597 | 0.6395 | met |
+| overstress | at most 1.98 V | 1.953 | 1.95 | 1.978 | met |
+| output_cm_loop | at least 60 degrees | 88.28 | 88.44 | 88.25 | met |
+| bias_startup | at most 5 us | 0.5289 | 0.7508 | 0.3728 | met |
+| sndr | at least 56 dB |  |  |  | not built, pending |
+| sndr_mismatch | at least 56 dB |  |  |  | not built, pending |
+| residue_range_mismatch | at most 0.8 V |  |  |  | not built, pending |
+| trim_third_order | at most 1 |  |  |  | not built, pending |
+| model_agreement | at most 1 % |  |  |  | not built, pending |
+| estimator_bit_exact | at most 0 |  |  |  | not built, pending |
+| estimator_a3_positive | at most 10 % |  |  |  | not built, pending |
+| estimator_a3_negative | at most 10 % |  |  |  | not built, pending |
+| estimator_a5_positive | at most 10 % |  |  |  | not built, pending |
+| estimator_a5_negative | at most 10 % |  |  |  | not built, pending |
+| logic_bench | at most 0 |  |  |  | not built, pending |
+| logic_reset | at most 0 |  |  |  | not built, pending |
+| flow_setup_slow | at least 0 ns |  |  |  | not built, pending |
+| flow_hold_slow | at least 0 ns |  |  |  | not built, pending |
+| flow_setup_fast | at least 0 ns |  |  |  | not built, pending |
+| flow_hold_fast | at least 0 ns |  |  |  | not built, pending |
+| flow_violations | at most 0 |  |  |  | not built, pending |
 | dither_polarity | at most 0 | 0 | 0 | 0 | met |
-| residue_range_sine | at most 0.8 V | 0.5326 |  |  | met |
-| sampling_skew | -100 to 100 ps | -28.17 | -58.95 | -77.71 | met |
-| gain_drift | at most 0.5 % | 0 | 5.31 | 0.1514 | missed, pending |
-| vcma_loop | at least 60 degrees | 67.69 | 69.8 | 66.39 | met |
-| switch_ron_flatness | at most 10 % | 2.488 | 2.813 | 2.47 | met |
-| decision_time | at most 2.5 ns | 1.262 | 1.784 | 1.013 | met |
-| residue_knee | at most 2 mV | 0.1376 | 0.1257 | 0.3076 | met |
-| trim_step | at most 1.1 % | 0.8684 | 0.8719 | 0.8608 | met |
+| dither_weights | at most 0 | 0 | 0 | 0 | met |
+| residue_range_sine | at most 0.8 V | 0.466 |  |  | met |
+| sampling_skew | -100 to 100 ps | -53.66 | -21.41 | -81.31 | met |
+| gain_drift | at most 0.5 % | 0 | 0.1036 | 0.2145 | met |
+| vcma_loop | at least 60 degrees | 67.63 | 69.76 | 66.3 | met |
+| switch_ron_flatness | at most 10 % | 2.989 | 9.909 | 2.918 | met |
+| decision_time | at most 2.5 ns | 1.654 | 2.168 | 1.34 | met |
+| residue_knee | at most 2 mV | 0.1501 | 0.1328 | 0.2804 | met |
+| trim_step | at most 1.1 % | 1.097 | 1.097 | 1.085 | met |
+| backend_track | at most 1.56 mV | 1.934 | 2.078 | 0.7085 | missed, pending |
+| trim_range | at least 8 % | 8.138 | 8.127 | 8.046 | met |
+| amplifier_gain_drift | at most 0.5 % | 0.02538 to 0.3442 | 0.1038 to 0.3305 | 0.06511 to 0.4075 | met |
+| amplifier_offset | -5 to 5 mV | -4.013 to 3.421 |  |  | met (3sigma of 10 samples) |
+| vcma_charge | at most 0.2 pC | 0.135 | 0.1363 | 0.1341 | met |
+| array_float | at most 1 ns | 0.8826 | 1.137 | 0.7468 | missed, pending |
+| break_before_make | at least 0 ns | 0.03474 | 0.04423 | 0.01297 | met |
+| dither_step_error | at most 0.2 % | 0.2073 to 0.7242 |  |  | missed, pending |
+| threshold_common_mode | at most 5 mV | 2 | 2 | 1 | met |
 
-Run: `.ci/run` on a clean clone of commit 87a3c04, 2026-12-21, signoff 1.6c (`signoff run signoff/stage.toml`, schematic netlists, no layout extracted; the spec check took 3707 s). The stretch rows are printed by signoff and gate nothing. The noise figures are at 85 C at each process and supply. Rows of the model, the estimator and the flow are not built yet, and the drawn core and the model, layout and logic faults are listed in `signoff/pending` with the open design items.
+Run: `.ci/run` on a clean clone of commit 6b53625 with an empty HOME, 2026-12-21, signoff 1.6c (`signoff run` on `signoff/residue_amplifier.toml` and `signoff/stage.toml`, schematic netlists, no layout extracted). Both ended `SIGNOFF OPEN`, and the run took 2590 s of wall time on 8 cores, 2393 s of it in the stage's spec check and 164 s in its fault check. The stretch rows are printed by signoff and gate nothing. The noise figures are at 85 C at each process and supply. The rows of the model, the estimator and the flow are not built yet, and the drawn core and the model, layout and logic faults are listed in `signoff/pending` with the open design items.
 
 ## Setting up and running
 
-The project needs, on the machine: ngspice 45 with its XSPICE code models and d_cosim, xschem, Icarus Verilog, GNU make, Python 3 with pip, the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`, the tested sign-off command that judges every row. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs, on the machine: ngspice 45 with its XSPICE code models and d_cosim, xschem, Magic, Icarus Verilog, GNU make, Python 3 with venv and pip, the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`, the tested sign-off command that judges every row. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, writes the cell netlists and the logic, and runs the whole stage at the typical corner, printing its figures |
 | `make test` | the same set-up, the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the residue amplifier's core with Magic into `build/` (placed, not yet wired) |
+| `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, written to `doc/crossings.md` |
 
-`.ci/run` calls `make test` from a clean tree and prints `signoff/pending`.
+The Python packages are installed into a virtual environment under `build/venv`, which the Makefile puts first on PATH for the benches. `.ci/run` installs the Debian packages it needs where they are missing (make, rsync, Icarus Verilog, xschem, Python 3 with venv and pip), calls `make test` from a clean tree and prints `signoff/pending`.
 
 ## Layout of the sources
 
@@ -82,6 +109,8 @@ The project needs, on the machine: ngspice 45 with its XSPICE code models and d_
 | `benches/` | testbench decks and their shared fixtures |
 | `measure/` | the measurements that the benches print, and the command benches |
 | `model/` | the bit-exact form of the dither generator |
-| `signoff/` | `stage.toml`, the locked `stage.limits.toml` and `pending` |
+| `signoff/` | `stage.toml` and `residue_amplifier.toml`, their locked limits and `pending` |
+| `layout/` | the Magic script of the residue amplifier's core and its picture |
+| `crossings/` | the configuration of the crossing runs |
 | `tests/` | unit tests, inputs written here (`cases/`) and planted faults (`faults/`) |
-| `doc/` | the design review table, the error budgets, the notes on design failures, and `results.py`, which writes the table of results |
+| `doc/` | the design review table, the error budgets, the notes on design failures, `results.py`, which writes the table of results, and `crossings.py`, which writes the record of the crossing runs |

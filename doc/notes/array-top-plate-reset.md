@@ -4,4 +4,6 @@ VCMA lies between about 0.75 and 1.1 V. At ss_cold and 1.71 V a transmission gat
 
 The reset switch is a 30 um nfet_01v8 in its own p-well with a bootstrapped gate. Its gate drive is about 1.5 V at any VCMA and corner, where an nfet_01v8 measures about 880 ohm um at ss_cold, and its channel charge is the same on both sides. The top plate opens about 0.17 ns after CKT falls at tt (0.18 ns at ss_cold, 0.14 ns at ff_hot). The bootstrap charges its 0.4 pF capacitor and 50 fF well from VCMA at the start of each track phase, roughly 0.4 pC a cycle by estimate.
 
-A later review simulated one array with an ideal VCMA and found 0.34 pC drawn a track phase at tt (0.27 pC at ss_cold), about 0.31 pC of it in the first 0.7 ns with a peak of 1.6 mA. Most of that is shoot-through, not charge for the capacitor and well: the device that ties the boot capacitor's bottom plate to VCMA turns on while the one that holds it at ground is still on, until the dlygate4sd3 output falls. The VCMA driver recovers from it, so it costs power and driver margin rather than accuracy. It is open: the tie to VCMA should wait for the hold device to release.
+A later review simulated one array with an ideal VCMA and found 0.34 pC drawn a track phase at tt (0.27 pC at ss_cold), about 0.31 pC of it in the first 0.7 ns with a peak of 1.6 mA. Most of that was shoot-through: the device that ties the boot capacitor's bottom plate to VCMA turned on while the one that holds it at ground was still on, until the delay gate's output fell.
+
+The ties to VCMA now reach it through a transmission gate (vcma_tie) that opens one inverter after the hold device has released. The charge drawn from VCMA is then about 0.13 pC a track phase at every corner, which is what lifts the reset gate, the well and the plate by VCMA (row `vcma_charge`, `array_timing`).

@@ -2,7 +2,7 @@
 
 Each of the six comparators is a continuous-time preamplifier, a StrongARM latch, a decode that raises UP or DN only from a resolved latch, and an SR latch that holds D. UP rises when (INP - INN) - (REFP - REFN) > 0, DN rises otherwise, and D follows UP until the next decision. The input pins and the ladder taps see only the preamplifier's gates, so the latch's kick stays behind the cascodes.
 
-The preamplifier has one pair per side. One pair compares INP with REFP and the other INN with REFN, and their drains are crossed (INP with REFN, INN with REFP), so both pairs sit at balance at the threshold whatever the common level of the taps. This keeps the gain up at the outer thresholds, where one side of every pair is at 0.65 V. Cascodes on vcas and res_high_po loads give a gain of about 3 into pre_p and pre_n. The latch strobes on ckr, a buffered and delayed copy of CKC, and reads pre_p and pre_n.
+The preamplifier has one pair per side. One pair compares INP with REFP and the other INN with REFN, and their drains are crossed (INP with REFN, INN with REFP), so both pairs sit at balance at the threshold whatever the common level of the taps. This keeps the gain up at the outer thresholds, where one side of every pair is at 0.65 V. Each pair sits in its own p-well with the body on its common source, and each tail is a self-cascode, so the two pairs keep one transconductance although their sources are up to 0.5 V apart. The threshold then moves by less than 3 mV when the input common mode moves 50 mV from the ladder's midpoint (see the common-mode note). Cascodes on vcas and res_high_po loads give a gain of about 5 into pre_p and pre_n. The latch strobes on ckr, a buffered and delayed copy of CKC, and reads pre_p and pre_n.
 
 ## Ports
 
@@ -10,7 +10,7 @@ The preamplifier has one pair per side. One pair compares INP with REFP and the 
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | CKC | in | strobe, high to compare and low to reset, 1.8 V logic |
-| INP, INN | in | stage input pins, through the input wiring |
+| INP, INN | in | stage input pins, through the input wiring, common mode 0.85 to 0.95 V |
 | REFP, REFN | in | ladder taps of the threshold |
 | UP, DN | out | decision, both low during reset, each drives the hold switches of both arrays |
 | D | out | held decision to the macro edge |
@@ -19,35 +19,34 @@ The preamplifier has one pair per side. One pair compares INP with REFP and the 
 
 | Part | Devices | Size |
 |---|---|---|
-| preamplifier pairs | nfet_01v8_lvt, four | 8/1 um, two fingers |
-| preamplifier tails | nfet_01v8, two, mirrored from a 2/2 um diode | 8/2 um |
-| bias | res_high_po_0p35, 120 um and 340 um from VDD, vcas at their junction, 2/2 um nmos decoupling | |
+| preamplifier pairs | nfet_01v8_lvt, four, body on the source in two p-wells | 24/0.75 um, six fingers |
+| preamplifier tails | nfet_01v8 self-cascodes, two, mirrored five to one | 240/1 um over 40/4 um |
+| bias | res_high_po_0p35, 80 um and 380 um from VDD, vcas at their junction, 2/2 um nmos decoupling, reference 48/1 um over 8/4 um | |
 | cascodes | nfet_01v8_lvt | 4/0.15 um |
-| loads | res_high_po_0p35 | 32 um |
+| loads | res_high_po_0p35 | 36 um |
 | latch tail switch | nfet_01v8 | 2/0.15 um |
 | latch inputs | nfet_01v8 | 1/0.15 um |
 | latch nmos and pmos | nfet_01v8, pfet_01v8 | 2/0.3 um |
-| resets of ox, oy, dx, dy | pfet_01v8 fed from VDD through 42 um of res_high_po_0p35 | 0.42/0.15 um |
+| resets of ox, oy, dx, dy | pfet_01v8 fed from VDD through 42 um of res_high_po_0p35, 1/1 um nmos on vreset | 0.42/0.15 um |
 | dx and dy loads | nmos capacitors | 1/0.6 um |
-| strobe buffer | two inverters with 24 um of res_high_po_0p35 into a 1/1.2 um gate between them | nmos/pmos 1/2 and 2/3 um wide, 0.15 um long |
-| decode, per side | low-threshold inverter, nand, output inverter | nmos/pmos 1/0.42, 1/1 and 1/2 um wide, 0.15 um long |
-| held decision | two nor2_1 and an inv_2 | |
+| strobe buffer | two inverters with 35 um of res_high_po_0p35 into a 1.5/1.2 um gate between them | nmos/pmos 1/2 and 2/3 um wide, 0.15 um long |
+| decode, per side | low-threshold inverter, nand with the later-falling input on top, output inverter | nmos/pmos 1/0.42, 1/1 and 1/2 um wide, 0.15 um long |
+| held decision | two set nfets and two inverters of own devices, inv_2 to D | 1/0.15 um set and keeper nfets, 0.42/1 um keeper pfets |
+| wire load estimates | pre_p and pre_n 3 fF, ox and oy 2 fF, ckr 3 fF, q and qb 10 fF, UP, DN and D 5 fF each, p-well junctions 30 fF each | |
 
-The latch inputs are small and the resets slow because a fast reset of larger inputs pushed pre_p, pre_n, ox and oy above 1.98 V (see the reset-overshoot note). The strobe delay sets when the latch reads the input (see the sampling-instant note).
+The latch inputs are small and the resets slow because a fast reset of larger inputs pushed pre_p, pre_n, ox and oy above 1.98 V (see the reset-overshoot note), and larger inputs slow the preamplifier, which the strobe delay must then make up at the cost of decision time (see the threshold-spread note). The strobe delay sets when the latch reads the input (see the sampling-instant note). The held decision has no series stack and the nands take their later-falling input on the top device (see the stack-order note).
 
 ## Results on the schematic
 
-The thresholds testbench bisects each threshold with the ladder and all six comparators, each input through 100 ohm, and reads the kick at the input pins in the decision-time run.
+The thresholds testbench bisects each threshold with the ladder and all six comparators, each input through 100 ohm, with the dither units of both arrays switching on the dither taps, and reads the kick at the input pins in the decision-time run.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| threshold error without mismatch, mV | -3.1 to +3.1 | -2.9 to +2.9 | -3.6 to +3.6 |
-| threshold sigma over 30 samples, mV | 9.0 to 12.1 | 8.5 to 11.5 | 9.7 to 13.2 |
-| worst mean plus or minus 3 sigma, mV | 40.9 (comparator 1) | 39.0 (comparator 1) | 44.7 (comparator 1) |
-| decision time at 1 mV overdrive, ns | 1.22 | 1.71 | 0.99 |
-| kick at the input pins, mV, and its delay after CKC | -0.034 at 0.46 ns | -0.025 at 0.58 ns | -0.048 at 0.39 ns |
-| effective sampling instant after CKC, ns | 0.165 | 0.27 to 0.30 | 0.11 to 0.12 |
-| static supply current a comparator, uA | 24.0 | not run | not run |
-| supply power of the six at 20 MS/s, uW | 313 | not run | not run |
+| threshold error without mismatch, mV | -3.5 to +3.5 | -2.5 to +2.5 | -3.5 to +3.5 |
+| worst mean plus or minus 3 sigma, mV | not run | not run | 26.9 (comparator 1, 21 of 30 samples) |
+| decision time at 1 mV overdrive, ns | 1.64 | 2.16 | 1.34 |
+| largest threshold move for an input common mode of 0.85 or 0.95 V, mV | 2 | 2 | 1 |
+| kick at the input pins, mV | -0.049 | -0.032 | -0.071 |
+| effective sampling instant of comparator 3 alone after CKC, ns | 0.196 | not run | not run |
 
-Every threshold row meets the specification's 45 mV, but none meets the 30 mV that the redundancy budget of the architecture (Budgets) assumes. The outer comparators spread most, and the small latch inputs (1/0.15 um, about 13 mV sigma in threshold voltage each, divided by the preamplifier gain of about 3) are the largest single term. With the stage's input wiring and all six comparators on one pair of pins, the kick at tt is 0.29 mV, 0.47 ns after CKC (see the preamplifier note).
+With the testbench's earlier 1 ns step ceiling between the strobes, which a later check showed to move single thresholds by up to 11 mV (see the time-step note), 30 samples gave sigmas of 6.1 to 9.3 mV and a worst mean plus or minus 3 sigma of 27.8 mV at tt, 29.7 mV at ss_cold and 30.2 mV at ff_hot. Those figures are not kept as results. The latch inputs (1/0.15 um, about 29 mV sigma) divided by the preamplifier gain of about 5 are still the largest term of the spread.

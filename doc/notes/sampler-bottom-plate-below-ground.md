@@ -4,4 +4,4 @@ With the bottom plate released as CKS rose, the gate drew its charge from the bo
 
 A device that lifted the bottom plate towards VIN before the gate rose was tried and dropped. It raised the top plate above VDD while the gate was still low, so the recharge pmos drained the boot capacitor into VDD (the switch's gate drive fell from 1.5 V to 1.25 V) and saw 2.9 V itself.
 
-The bottom plate is now held at ground until the delay cell's output falls, about 0.5 ns into track, through a 10 um device. The input device is 2 um, so the bottom plate then follows VIN more slowly than the gate follows the boot capacitor. The lowest bottom-plate voltage is -0.04 V at tt. The input sees a short dip of about 85 mV at track start, while the comparators are reset.
+The bottom plate is now held at ground through a 10 um device while the gate charges from the boot capacitor, and released by an rc delay of CKS (late, about 1 ns into track at tt). The ties to the input (the tie device and the well tie) reach the input only through a transmission gate that opens one inverter after the hold device has released (see the note on phase timing), so the hold device and the ties are never on together. The bottom plate floats only for that inverter delay, when the gate has finished its charge-up, and its lowest voltage stays near -0.04 V at tt. The input still dips at track start by up to about 110 mV at 1.4 V, because lifting the gate by the input level takes its charge from the input and the array behind the switches, while the comparators are reset.
