@@ -99,11 +99,11 @@ SLOTS = os.path.join(tempfile.gettempdir(), "astute-residue-stage-slots")
 
 
 def try_slot(slots=None):
-    """An exclusive lock on a free one of as many slot files as the machine has cores, or None.
+    """An exclusive lock on a free one of as many slot files as this process may use cores, or None.
 
     The command benches' decks run side by side while signoff runs other benches on every core, and a
     whole-stage deck holds up to 1.3 GB, so all command benches of one machine share one set of slots."""
-    slots = slots or os.cpu_count() or 1
+    slots = slots or len(os.sched_getaffinity(0)) or 1
     os.makedirs(SLOTS, exist_ok=True)
     for index in range(slots):
         handle = open(os.path.join(SLOTS, f"slot{index}"), "w")

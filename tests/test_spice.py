@@ -21,7 +21,7 @@ def test_slots_are_exclusive_and_released(tmp_path, monkeypatch):
 
 def test_run_many_runs_every_deck_within_the_slots(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "SLOTS", str(tmp_path / "slots"))
-    monkeypatch.setattr(spice.os, "cpu_count", lambda: 1)
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {0})
     deck = "known answer\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
     spice.run_many([(deck.replace("known answer", f"deck {index}"), f"deck{index}") for index in range(3)],
                    str(tmp_path))
