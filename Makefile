@@ -55,9 +55,10 @@ test: setup netlists rtl unit
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
+CROSSING_BENCHES := sampler thresholds amplifier_dc stability startup backend_track array_timing
 crossings: setup netlists rtl
-	signoff run crossings/crossings.toml || true
-	$(PYTHON) doc/crossings.py build/signoff/crossings "commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --out build/crossings
+	$(PYTHON) doc/crossings.py build/crossings "commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
 clean:
 	rm -rf build

@@ -1,7 +1,6 @@
-"""Writes doc/crossings.md from a `signoff run crossings/crossings.toml` folder."""
+"""Writes doc/crossings.md from the folder of a `signoff sim crossings/crossings.toml` run."""
 
 import csv
-import json
 import sys
 import tomllib
 from pathlib import Path
@@ -9,20 +8,33 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def statuses(table):
+    """Row name to status, from signoff's table of the run."""
+    found = {}
+    for line in table.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 8 and cells[0] not in ("Row", "---"):
+            found[cells[0]] = cells[7]
+    return found
+
+
 def main(folder, run):
-    folder = Path(folder)
+    folder = Path(folder) / "spec"
     config = tomllib.loads((ROOT / "crossings/crossings.toml").read_text())
     corners = [corner["name"] for corner in config["corner"]]
     values = {}
-    with open(folder / "spec" / "values.csv", newline="") as handle:
+    netlists = set()
+    with open(folder / "values.csv", newline="") as handle:
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], {})[record["where"].partition(", ")[0]] = float(record["value"])
-    report = json.loads((folder / "report.json").read_text())
-    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+            netlists.add(record["netlist"])
+    verdicts = statuses(folder / "table.md")
+
     lines = ["# Crossing runs", "",
              "Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI,",
-             f"by `make crossings` ({run}). This file is written by `doc/crossings.py` from that run, and a",
-             "failed row is listed here as it came. The typical corner is repeated for reference.", "",
+             f"by `make crossings` ({run}, {' and '.join(sorted(netlists))} netlists). This file is written by",
+             "`doc/crossings.py` from signoff's figures and verdicts of that run, and a missed row is listed as it",
+             "came. The typical corner is repeated for reference.", "",
              "| Crossing | Process | Supply, V | Temperature, C | Resistors and capacitors |", "|---|---|---|---|---|"]
     for corner in config["corner"]:
         passives = corner.get("res", "typical")
@@ -31,20 +43,20 @@ def main(folder, run):
               "|---|---|" + "---|" * len(corners) + "---|"]
     for spec in config["spec"]:
         name = spec["name"]
-        bound = " to ".join(f"{spec[key]:g}" for key in ("min", "max") if key in spec)
-        if "min" in spec and "max" not in spec:
+        if "min" in spec and "max" in spec:
+            bound = f"{spec['min']:g} to {spec['max']:g}"
+        elif "min" in spec:
             bound = f"at least {spec['min']:g}"
-        elif "max" in spec and "min" not in spec:
+        else:
             bound = f"at most {spec['max']:g}"
         cells = [f"{values.get(name, {})[corner]:.4g}" if corner in values.get(name, {}) else "no value"
                  for corner in corners]
-        item = items.get(name, {})
-        status = "met" if item.get("status") == "pass" else "missed: " + item.get("text", "no verdict")
+        status = verdicts.get(name, "no verdict")
         lines.append(f"| {name} | {bound} {spec.get('unit', '')} | " + " | ".join(cells) + f" | {status} |")
     (ROOT / "doc/crossings.md").write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit('usage: python3 doc/crossings.py build/signoff/crossings "run description"')
+        sys.exit('usage: python3 doc/crossings.py build/crossings "run description"')
     main(sys.argv[1], sys.argv[2])
