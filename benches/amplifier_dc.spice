@@ -7,7 +7,10 @@ residue amplifier dc transfer and gain trim
 set num_threads=1
 * the transfer is fitted to a few tens of microvolts, so tighten the relative tolerance only;
 * a tighter vntol sends every sweep point into gmin stepping
-option reltol=1e-5
+* plain Newton and both gmin stepping methods fail at every sweep point, and source stepping then solves
+* it at once, so each point starts there; source stepping needs reltol at 1e-6 to land where gmin stepping
+* did at 1e-5
+option reltol=1e-6 noopiter gminsteps=0
 set wr_singlescale
 set wr_vecnames
 

@@ -10,16 +10,17 @@ rrefp refp_source vrefp 10
 rrefn refn_source vrefn 10
 xladder vrefp vrefn 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 threshold_ladder
 
-* strobes at 1.2 and 51.2 ns, each 25.6 ns high as in the stage
-vstrobe strobe 0 pulse(0 {vdd} 0.9n 100p 100p 25.5n 50n)
+* strobes at 1.2 and 30.6 ns, each 5 ns high and reset for 24.4 ns as in the stage; the decision is due
+* 2.5 ns after the strobe, so the rest of the stage's 25.6 ns compare phase only held the latch
+vstrobe strobe 0 pulse(0 {vdd} 0.9n 100p 100p 4.9n 29.4n)
 xstrobe strobe ckc vdig logic_driver
 * wire load estimate, strobe route to the six comparators
 cckc ckc 0 50f
 
-* breakpoints every 100 ps after the first strobe and every 50 ps for 2.7 ns after the second, so the latch
-* regenerates in steps of at most 100 and 50 ps while the rest of the run keeps the deck's 100 ps ceiling
+* breakpoints at each strobe; ngspice sets them for the first pulse only when the width is zero, so the
+* deck's 100 ps ceiling, not these sources, sets the step through both regenerations
 vfirst first 0 pulse(0 1m 0.8n 50p 50p 0 100p 14)
-vsecond second 0 pulse(0 1m 50.8n 25p 25p 0 50p 54)
+vsecond second 0 pulse(0 1m 30.2n 25p 25p 0 50p 54)
 rfirst first 0 1k
 rsecond second 0 1k
 
@@ -31,12 +32,12 @@ cvdn vdn 0 80f
 
 * the dither groups track the input until the strobe, join the dither references 2.5 ns after CKC, when the
 * decisions are due, and return to the input 0.1 ns before the track phase; the sign flips every conversion
-vtrack track_source 0 pulse({vdd} 0 0.9n 100p 100p 25.7n 50n)
-vtrackb trackb_source 0 pulse(0 {vdd} 0.9n 100p 100p 25.7n 50n)
-vplus plus_source 0 pulse(0 {vdd} 3.6n 100p 100p 22.7n 100n)
-vplusb plusb_source 0 pulse({vdd} 0 3.6n 100p 100p 22.7n 100n)
-vminus minus_source 0 pulse(0 {vdd} 53.6n 100p 100p 22.7n 100n)
-vminusb minusb_source 0 pulse({vdd} 0 53.6n 100p 100p 22.7n 100n)
+vtrack track_source 0 pulse({vdd} 0 0.9n 100p 100p 5.1n 29.4n)
+vtrackb trackb_source 0 pulse(0 {vdd} 0.9n 100p 100p 5.1n 29.4n)
+vplus plus_source 0 pulse(0 {vdd} 3.6n 100p 100p 2.1n 58.8n)
+vplusb plusb_source 0 pulse({vdd} 0 3.6n 100p 100p 2.1n 58.8n)
+vminus minus_source 0 pulse(0 {vdd} 33n 100p 100p 2.1n 58.8n)
+vminusb minusb_source 0 pulse({vdd} 0 33n 100p 100p 2.1n 58.8n)
 xtrack track_source track vdig logic_driver
 xtrackb trackb_source trackb vdig logic_driver
 xplus plus_source plus vdig logic_driver

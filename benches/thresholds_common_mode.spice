@@ -4,7 +4,9 @@ thresholds_common_mode: ladder and six comparators, bisection of each threshold 
 
 .control
 set num_threads=1
-option klu
+* each transient's operating point needed dynamic gmin stepping, and source stepping reaches the same
+* point in half the iterations
+option klu noopiter gminsteps=0
 set wr_singlescale
 set wr_vecnames
 save vdd ckc d1 d2 d3 d4 d5 d6 up1 up2 up3 up4 up5 up6 dn1 dn2 dn3 dn4 dn5 dn6
@@ -15,7 +17,7 @@ foreach level 850 900 950
   setplot new
   set record = $curplot
   let common = $level / 1000
-  let steps = 8
+  let steps = 7
   let step = vector(steps)
   setscale step
   let nominal = vector(6)
@@ -25,7 +27,7 @@ foreach level 850 900 950
   let nominal[3] = 0.1
   let nominal[4] = 0.3
   let nominal[5] = 0.5
-  let span = 0.128
+  let span = 0.064
   let low = nominal - span
   let high = nominal + span
   let supply = vector(steps) * 0
@@ -46,7 +48,7 @@ foreach level 850 900 950
       alter vinp$k = common + x / 2
       alter vinn$k = common - x / 2
     end
-    tran 1n 57n 0 100p
+    tran 1n 36.4n 0 100p
     set strobeplot = $curplot
     setplot $record
     let last = length({$strobeplot}.v(vdd)) - 1

@@ -130,7 +130,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 24
      - The aperture sweep steps the crossing time by 100 ps, so each instant is known to +-50 ps against a limit of +-100 ps, and only comparator 3 is measured, while the outer comparators' pairs run at different currents.
      - serious
-     - Open: a finer sweep near the flip and comparators 1, 3 and 6, worst skew reported. Listed in ``signoff/pending``.
+     - The bench bisects the crossing delay to a 10 ps bracket for comparators 1, 4 and 6 (-0.5, +0.1 and +0.5 V, the sweep having watched the +0.1 V one), rising and falling, and reports the skew of the comparator farthest from the array. The outer comparators then sampled 113 and 117 ps before the array at tt and 125 ps at ss_cold, against 100 ps (notes, "Outer comparators sampled early against the array"); open and listed in ``signoff/pending``.
      - ``sampling_skew`` at every corner
    * - 25
      - The architecture's timing still has the track switches opening at +0.2 ns and the sampling instant at the fall of CKT, while the array now samples one delay cell later (about 0.2 to 0.4 ns).

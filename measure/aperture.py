@@ -6,16 +6,26 @@ import numpy as np
 
 from measure import spice
 from measure.conversions import SAVED, after_lead_in, conversion_table
-from measure.records import MeasurementError, crossings, emit, main_guard, read_raw, value_at
+from measure.records import MeasurementError, crossings, emit, main_guard, read_raw
 
 SLOPE = 50e6
-THRESHOLD = 0.1
-COMPARATOR = 3
 SPAN = 3e-9
-OFFSETS = np.arange(-200e-12, 1000.1e-12, 100e-12)
 CALIBRATION = (0.04, 0.09, 0.11, 0.16)
 TFIRST = 30e-9
 PERIOD = 50e-9
+
+# comparators by number and threshold; the array's own instant is read on the ramps through +0.1 V,
+# where the calibration conversions give the residue's line back to the held input
+COMPARATORS = {1: -0.5, 4: 0.1, 6: 0.5}
+ARRAY_COMPARATOR = 4
+ARRAY_CODES = (3, 4)
+
+# each comparator's instant is bisected over 640 ps of the source's crossing delay in six halvings, to a
+# 10 ps bracket; the stage's pins cross about 0.1 ns after the source, through 100 ohm into the arrays
+SEARCH = (-120e-12, 520e-12)
+HALVINGS = 6
+RAMPS_PER_DECK = 3
+PIN_LAG = (0.0, 300e-12)
 
 # a 47 ps step ceiling: with 50 ps the quiet stretches walk onto the 25 ps grid of the clock edges, and
 # ngspice stopped a rounding error short of a breakpoint with "timestep too small"
@@ -34,24 +44,22 @@ write {name}.raw
 LEAD_IN = ("static", 0.0, 0.0)
 
 
-def schedule():
-    """Static calibration inputs, then ramps through the +0.1 V threshold that cross it tau after the sampling edge, rising then falling."""
-    plan = [("static", level, 0.0) for level in CALIBRATION]
-    plan += [("rise", THRESHOLD, offset) for offset in OFFSETS]
-    plan += [("fall", THRESHOLD, offset) for offset in OFFSETS]
-    return plan
+def calibration_plan():
+    return [LEAD_IN] + [("static", level, 0.0) for level in CALIBRATION]
 
 
-def decks(plan):
-    """The schedule in decks that run side by side, the calibration in one and each half of each ramp
-    direction in another, every deck starting with a static lead-in conversion."""
-    static = [entry for entry in plan if entry[0] == "static"]
-    groups = [static]
-    for kind in ("rise", "fall"):
-        ramps = [entry for entry in plan if entry[0] == kind]
-        half = (len(ramps) + 1) // 2
-        groups += [ramps[:half], ramps[half:]]
-    return [[LEAD_IN] + group for group in groups if group]
+def searches():
+    """For each comparator and ramp direction, the bracket's ends as (source delay, pin delay), the pin delay
+    unknown until a ramp has been tried there."""
+    return {(number, kind): [(SEARCH[0], None), (SEARCH[1], None)]
+            for number in COMPARATORS for kind in ("rise", "fall")}
+
+
+def wave_plans(brackets, per_deck=RAMPS_PER_DECK):
+    """One ramp at the middle of every bracket, in decks that run side by side, each after a lead-in."""
+    ramps = [(kind, COMPARATORS[number], 0.5 * (low[0] + high[0]))
+             for (number, kind), (low, high) in sorted(brackets.items())]
+    return [[LEAD_IN] + ramps[start:start + per_deck] for start in range(0, len(ramps), per_deck)]
 
 
 def waveform(plan, tfirst=TFIRST, period=PERIOD):
@@ -86,7 +94,7 @@ def pwl(name, node, points, sign):
 def calibration_lines(table, count):
     """Per code, the straight line from residue back to the held input, from the static conversions."""
     lines = {}
-    for code in (3, 4):
+    for code in ARRAY_CODES:
         chosen = [index for index in range(count) if table["code"][index] == code]
         if len(chosen) != 2:
             raise MeasurementError(f"code {code} has {len(chosen)} calibration conversions, not two")
@@ -109,85 +117,143 @@ def held_inputs(table, lines, indices):
     return np.array(held)
 
 
-def flip_delay(crossing_delays, decisions_up, rising):
-    """Delay after the sampling edge at which the comparator samples, from decisions over a sweep of crossing delays.
-
-    A rising ramp reads up while it crossed the threshold before the comparator sampled, a falling one reads down."""
-    crossing_delays = np.asarray(crossing_delays)
-    early = np.asarray(decisions_up) if rising else ~np.asarray(decisions_up)
-    order = np.argsort(crossing_delays)
-    crossing_delays, early = crossing_delays[order], early[order]
-    flips = np.nonzero(early[:-1] & ~early[1:])[0]
-    if flips.size != 1 or early[flips[0] + 1:].any() or not early[:flips[0] + 1].all():
-        raise MeasurementError("the decisions do not change once over the sweep")
-    return 0.5 * (crossing_delays[flips[0]] + crossing_delays[flips[0] + 1])
+def comparator_of(level):
+    for number, threshold in COMPARATORS.items():
+        if abs(level - threshold) < 1e-9:
+            return number
+    raise MeasurementError(f"no comparator has a threshold of {level} V")
 
 
-def ramp_points(record, plan, lines, vdd):
-    """Crossing and sampling delays, decisions and directions of one deck's ramp conversions."""
+def early(code, number, rising):
+    """Whether the ramp crossed the comparator's threshold before the comparator sampled it.
+
+    Comparator k is high from code k on; a rising ramp that crossed in time reads high, a falling one low."""
+    if code not in (number - 1, number):
+        raise MeasurementError(f"a ramp through comparator {number} landed in code {code}")
+    high = code >= number
+    return high if rising else not high
+
+
+def narrow(bracket, planned, crossed, crossed_first):
+    """The half of the bracket that holds the instant, after a ramp whose source crossed at planned and the
+    pins at crossed, after the sampling edge."""
+    low, high = bracket
+    if not low[0] < planned < high[0]:
+        raise MeasurementError(f"a ramp at {1e12 * planned:.1f} ps lies outside its bracket")
+    return [(planned, crossed), high] if crossed_first else [low, (planned, crossed)]
+
+
+def instant(bracket):
+    """Middle of the last bracket at the pins; an end never tried means the instant lies beyond the search."""
+    low, high = bracket
+    if low[1] is None or high[1] is None:
+        raise MeasurementError(f"the sampling instant lies at an end of the search ({1e12 * low[0]:.0f} to "
+                               f"{1e12 * high[0]:.0f} ps at the source)")
+    return 0.5 * (low[1] + high[1])
+
+
+def ramp_results(record, plan, lines, vdd):
+    """(comparator, direction, source and pin crossing delays, crossed first, array's sampling delay or None)
+    for each ramp."""
     table = after_lead_in(conversion_table(record, vdd))
     ramps = plan[1:]
     if len(table["vin"]) != len(ramps):
         raise MeasurementError(f"{len(table['vin'])} conversions where {len(ramps)} were planned")
     time = record["time"]
     vin = record["v(vinp)"] - record["v(vinn)"]
-    held = held_inputs(table, lines, range(len(ramps)))
-    sampled, crossing = [], []
-    for index, (kind, _, _) in enumerate(ramps):
+    results = []
+    for index, (kind, level, offset) in enumerate(ramps):
+        number = comparator_of(level)
+        rising = kind == "rise"
         edge = table["time"][index]
         window = (time > edge - 2 * SPAN) & (time < edge + 2 * SPAN)
-        segment_time, segment_vin = time[window], vin[window]
-        rising = kind == "rise"
-        if not rising:
-            segment_vin = -segment_vin
-        level = held[index] if rising else -held[index]
-        hits = crossings(segment_time, segment_vin, level, "rise")
-        through = crossings(segment_time, segment_vin, THRESHOLD if rising else -THRESHOLD, "rise")
-        if hits.size != 1 or through.size != 1:
-            raise MeasurementError("a ramp does not pass its held value and the threshold once")
-        sampled.append(hits[0] - edge)
-        crossing.append(through[0] - edge)
-    up = table["code"] > COMPARATOR
-    rising = np.array([kind == "rise" for kind, _, _ in ramps])
-    return np.array(sampled), np.array(crossing), up, rising
+        segment_time, segment_vin = time[window], vin[window] if rising else -vin[window]
+        through = crossings(segment_time, segment_vin, level if rising else -level, "rise")
+        if through.size != 1 or not PIN_LAG[0] < through[0] - edge - offset < PIN_LAG[1]:
+            raise MeasurementError(f"a ramp through comparator {number} does not cross once, shortly after its source")
+        sampled = None
+        if number == ARRAY_COMPARATOR:
+            held = held_inputs(table, lines, [index])[0]
+            hits = crossings(segment_time, segment_vin, held if rising else -held, "rise")
+            if hits.size != 1:
+                raise MeasurementError("a ramp does not pass its held value once")
+            sampled = hits[0] - edge
+        results.append((number, kind, offset, through[0] - edge, early(table["code"][index], number, rising),
+                        sampled))
+    return results
 
 
-def skew(runs, vdd):
-    """The comparator's and the array's sampling delays from (record, plan) pairs, the first the calibration."""
-    calibration_record, calibration_plan = runs[0]
-    table = after_lead_in(conversion_table(calibration_record, vdd))
-    if len(table["vin"]) != len(calibration_plan) - 1:
-        raise MeasurementError("the calibration deck lost a conversion")
-    lines = calibration_lines(table, len(table["vin"]))
-    parts = [ramp_points(record, plan, lines, vdd) for record, plan in runs[1:]]
-    sampled, crossing, up, rising = (np.concatenate(values) for values in zip(*parts))
-    comparator = 0.5 * (flip_delay(crossing[rising], up[rising], True)
-                        + flip_delay(crossing[~rising], up[~rising], False))
-    return comparator, float(np.mean(sampled)), float(np.std(sampled))
+def skew(brackets, sampled):
+    """Each comparator's instant, the mean of its rising and falling one, against the array's mean instant."""
+    if len(sampled) < 2:
+        raise MeasurementError("too few ramps for the array's instant")
+    array = float(np.mean(sampled))
+    comparators = {number: 0.5 * (instant(brackets[number, "rise"]) + instant(brackets[number, "fall"]))
+                   for number in COMPARATORS}
+    skews = {number: value - array for number, value in comparators.items()}
+    return comparators, skews, array, float(np.std(sampled))
+
+
+def worst(skews):
+    return max(skews.values(), key=abs)
+
+
+def deck(plan, name):
+    points = waveform(plan)
+    stimulus = (pwl("vinp", "vinp_src", points, 1) + pwl("vinn", "vinn_src", points, -1)
+                + "vdith dith_src 0 0\nrdith2 dith_src dith2_src 1\nrdith1 dith_src dith1_src 1\n"
+                + "rdith0 dith_src dith0_src 1\n.param trim3=1 trim2=0 trim1=0 trim0=0\n")
+    stop = (TFIRST + (len(plan) - 1) * PERIOD + 28e-9) * 1e9
+    return ("aperture: comparators against the array with a moving input\n" + spice.header()
+            + spice.netlist("benches/fixtures.spice", "benches/stage_rig.spice", "benches/stage_clocks.spice")
+            + stimulus + CONTROL.format(stop=f"{stop:.1f}", saved=SAVED, name=name))
+
+
+def search(simulate, vdd):
+    """Every comparator's last bracket and the array's sampling delays; simulate(wave, plans) returns one
+    record for each plan, and the calibration deck runs beside the first wave."""
+    brackets = searches()
+    sampled = []
+    lines = None
+    for wave in range(HALVINGS):
+        plans = wave_plans(brackets)
+        if lines is None:
+            plans = [calibration_plan()] + plans
+        records = simulate(wave, plans)
+        if len(records) != len(plans):
+            raise MeasurementError(f"{len(records)} records for {len(plans)} decks")
+        if lines is None:
+            table = after_lead_in(conversion_table(records[0], vdd))
+            if len(table["vin"]) != len(CALIBRATION):
+                raise MeasurementError("the calibration deck lost a conversion")
+            lines = calibration_lines(table, len(table["vin"]))
+            plans, records = plans[1:], records[1:]
+        for plan, record in zip(plans, records):
+            for number, kind, planned, crossed, crossed_first, delay in ramp_results(record, plan, lines, vdd):
+                brackets[number, kind] = narrow(brackets[number, kind], planned, crossed, crossed_first)
+                if delay is not None:
+                    sampled.append(delay)
+    return brackets, sampled
 
 
 def report():
     vdd = float(spice.environment("SIGNOFF_VDD"))
-    runs = decks(schedule())
-    jobs = []
-    for index, plan in enumerate(runs):
-        points = waveform(plan)
-        stimulus = (pwl("vinp", "vinp_src", points, 1) + pwl("vinn", "vinn_src", points, -1)
-                    + "vdith dith_src 0 0\nrdith2 dith_src dith2_src 1\nrdith1 dith_src dith1_src 1\n"
-                    + "rdith0 dith_src dith0_src 1\n.param trim3=1 trim2=0 trim1=0 trim0=0\n")
-        stop = (TFIRST + (len(plan) - 1) * PERIOD + 28e-9) * 1e9
-        name = f"aperture_{index}"
-        deck = ("aperture: comparators against the array with a moving input\n" + spice.header()
-                + spice.netlist("benches/fixtures.spice", "benches/stage_rig.spice", "benches/stage_clocks.spice")
-                + stimulus + CONTROL.format(stop=f"{stop:.1f}", saved=SAVED, name=name))
-        jobs.append((deck, name))
-    folder = spice.run_many(jobs)
-    records = [read_raw(os.path.join(folder, f"{name}.raw")) for _, name in jobs]
-    comparator, array, spread = skew(list(zip(records, runs)), vdd)
-    emit("comparator_delay_ps", 1e12 * comparator)
+
+    def simulate(wave, plans):
+        names = [f"aperture_{wave}_{index}" for index in range(len(plans))]
+        folder = spice.run_many([(deck(plan, name), name) for plan, name in zip(plans, names)])
+        return [read_raw(os.path.join(folder, f"{name}.raw")) for name in names]
+
+    brackets, sampled = search(simulate, vdd)
+    comparators, skews, array, spread = skew(brackets, sampled)
+    for number in sorted(COMPARATORS):
+        print(f"# comparator {number}: rising {1e12 * instant(brackets[number, 'rise']):.1f} ps, "
+              f"falling {1e12 * instant(brackets[number, 'fall']):.1f} ps")
+        emit(f"comparator_{number}_delay_ps", 1e12 * comparators[number])
+        emit(f"skew_{number}_ps", 1e12 * skews[number])
     emit("array_delay_ps", 1e12 * array)
     emit("array_spread_ps", 1e12 * spread)
-    emit("skew_ps", 1e12 * (comparator - array))
+    emit("skew_ps", 1e12 * worst(skews))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from measure.records import (MeasurementError, column, crossings, emit, main_gua
 
 # the deck's search: six thresholds in differential volts, each searched over +-SPAN_V
 NOMINAL_V = (-0.5, -0.3, -0.1, 0.1, 0.3, 0.5)
-SPAN_V = 0.128
+SPAN_V = 0.064
 COMPARATORS = range(1, 7)
 KICK_BASELINE_S = 0.2e-9
 KICK_WINDOW_S = 5e-9
@@ -103,17 +103,28 @@ def kickback(record):
     return peak, delay
 
 
+def mismatched(record):
+    """Whether the deck ran as a mismatch sample, which skips the decision-time run."""
+    flags = column(record, "mismatch")
+    if np.all(flags == 0):
+        return False
+    if np.all(flags == 1):
+        return True
+    raise MeasurementError("the mismatch switch reads neither 0 nor 1 throughout")
+
+
 def main():
     folder = run_folder()
     record = read_wrdata(os.path.join(folder, "bisection.txt"))
     errors = [threshold(record, number) - NOMINAL_V[number - 1] for number in COMPARATORS]
+    for number, error in zip(COMPARATORS, errors):
+        emit(f"error_{number}_mv", error * 1e3)
+    if mismatched(record):
+        return
 
     decision = read_wrdata(os.path.join(folder, "decision.txt"))
     delays = decision_times(decision)
     kick, kick_delay = kickback(decision)
-
-    for number, error in zip(COMPARATORS, errors):
-        emit(f"error_{number}_mv", error * 1e3)
     emit("decision_ns", max(delays) * 1e9)
     emit("kick_mv", kick * 1e3)
     emit("kick_ns", kick_delay * 1e9)

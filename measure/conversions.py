@@ -264,19 +264,38 @@ FULL_SCALE = 0.79
 ONE_HOT_INPUT = 0.05
 
 
-def steps_plan():
-    """Two decks of (differential input, dither word) conversions, each starting with a lead-in."""
-    lead_in = [(0.0, (0, 0, 0))]
-    decks = []
+STEPS_LEAD_IN = (0.0, (0, 0, 0))
+STEPS_PER_DECK = 9
+
+
+def steps_sequences():
+    """The negative and the positive half of the steps, each a list of (differential input, dither word)."""
+    sequences = []
     for side in (THRESHOLDS[:3], THRESHOLDS[3:]):
-        conversions = list(lead_in)
+        conversions = []
         for threshold in side:
             for level in (threshold - PROBE, threshold + PROBE):
                 conversions += [(level, (1, 1, 1)), (level, (0, 0, 0))]
         edge = -FULL_SCALE if side[0] < 0 else FULL_SCALE
         conversions += [(edge, (1, 1, 1)), (edge, (0, 0, 0))]
-        decks.append(conversions)
-    decks[1] += [(ONE_HOT_INPUT, word) for word in ((0, 0, 0), (1, 0, 0), (0, 1, 0), (0, 0, 1))]
+        sequences.append(conversions)
+    sequences[1] += [(ONE_HOT_INPUT, word) for word in ((0, 0, 0), (1, 0, 0), (0, 1, 0), (0, 0, 1))]
+    return sequences
+
+
+def steps_plan(per_deck=STEPS_PER_DECK):
+    """Decks of conversions that run side by side, each with the count of its leading conversions left out.
+
+    Each half is cut into decks of at most per_deck counted conversions. Every deck starts with the lead-in,
+    and a later deck of a half repeats the conversion before its first, so that every counted conversion
+    follows the same one as in a single record of the half."""
+    decks = []
+    for sequence in steps_sequences():
+        count = -(-len(sequence) // per_deck)
+        bounds = [round(index * len(sequence) / count) for index in range(count + 1)]
+        for start, stop in zip(bounds[:-1], bounds[1:]):
+            warm_up = [STEPS_LEAD_IN] + sequence[max(start - 1, 0):start]
+            decks.append((warm_up + sequence[start:stop], len(warm_up)))
     return decks
 
 
@@ -355,12 +374,13 @@ def report_steps():
     vdd = supply_voltage()
     plan = steps_plan()
     names = [f"steps_{index}" for index in range(len(plan))]
-    folder = spice.run_many([(steps_deck(conversions, name, vdd), name) for conversions, name in zip(plan, names)])
+    folder = spice.run_many([(steps_deck(conversions, name, vdd), name)
+                             for (conversions, _), name in zip(plan, names)])
     tables = []
-    for conversions, name in zip(plan, names):
+    for (conversions, warm_up), name in zip(plan, names):
         table = conversion_table(read_raw(os.path.join(folder, f"{name}.raw")), vdd)
         check_dither(table, [word for _, word in conversions])
-        tables.append(after_lead_in(table))
+        tables.append(after_lead_in(table, warm_up))
     table = merge(tables)
     if set(table["code"]) != set(range(7)):
         raise MeasurementError("the steps do not reach all seven codes")

@@ -21,24 +21,36 @@ CASES = (("full_scale", 0.4), ("over_range", 0.45))
 
 STIMULUS = """
 * sine near Nyquist with the dither toggling every conversion
-vinp vinp_src 0 sin(0.9 {amplitude} {{31/(64*period)}} 0 0 0)
-vinn vinn_src 0 sin(0.9 -{amplitude} {{31/(64*period)}} 0 0 0)
-vdith dith_src 0 pulse({{vdd}} 0 {{tfirst+30n}} 100p 100p {{50n-100p}} 100n)
+vinp vinp_src 0 sin(0.9 {amplitude} {{31/(64*period)}} 0 0 {phase:.6f})
+vinn vinn_src 0 sin(0.9 -{amplitude} {{31/(64*period)}} 0 0 {phase:.6f})
+{dither}
 rdith2 dith_src dith2_src 1
 rdith1 dith_src dith1_src 1
 rdith0 dith_src dith0_src 1
 .param trim3=1 trim2=1 trim1=1 trim0=1
 """
+DITHER = "vdith dith_src 0 pulse({vdd} 0 {tfirst+30n} 100p 100p {50n-100p} 100n)"
+# the same edges from 10 ns on, for a deck that starts a whole number of dither periods into the record
+DITHER_SHIFTED = "vdith dith_src 0 pulse(0 {vdd} 10n 100p 100p {50n-100p} 100n)"
 
 CONTROL = """
 .control
 set filetype=binary
 option klu method=gear
-tran 20p 430n 0 97p
+tran 20p {stop:.1f}n 0 97p
 write {name}.raw
 .endc
 .end
 """
+
+# each 430 ns record is read in windows, one deck each, side by side; a later deck starts WARM_UP before
+# its window, on the same clock and dither phase, so that its bootstrap capacitors, backend holds and
+# residue have been through one boosted sample before the window opens
+RECORD = 430e-9
+WINDOWS = (0.0, 260e-9, RECORD)
+WARM_UP = 60e-9
+DITHER_PERIOD = 100e-9
+FREQUENCY = 31 / (64 * 50e-9)
 
 
 def logical_lines(text):
@@ -181,25 +193,60 @@ def worst_case(results):
     return max(results, key=lambda result: result[1])
 
 
+def windows(edges=WINDOWS, warm_up=WARM_UP, period=DITHER_PERIOD):
+    """(start of the deck in the record, window start and stop in deck time) for each window."""
+    plan = []
+    for index, (start, stop) in enumerate(zip(edges[:-1], edges[1:])):
+        shift = 0.0 if index == 0 else start - warm_up
+        turns = shift / period
+        if shift < 0 or abs(turns - round(turns)) > 1e-6:
+            raise MeasurementError(f"the window at {start * 1e9:.0f} ns does not start a whole dither period in")
+        plan.append((shift, start - shift, stop - shift))
+    return plan
+
+
+def stress_deck(text, name, amplitude, shift, stop):
+    phase = (360.0 * FREQUENCY * shift) % 360.0
+    dither = DITHER if shift == 0 else DITHER_SHIFTED
+    return (f"stress: {name} run for terminal-pair voltages\n" + spice.header() + text
+            + STIMULUS.format(amplitude=amplitude, phase=phase, dither=dither)
+            + CONTROL.format(name=name, stop=stop * 1e9))
+
+
+def window_of(record, start, stop):
+    """The record from start to stop, which must lie inside it."""
+    time = record["time"]
+    if time[0] > start + 1e-12 or time[-1] < stop - 1e-12:
+        raise MeasurementError("a stress record does not cover its window")
+    keep = (time >= start - 1e-15) & (time <= stop + 1e-15)
+    return {key: values[keep] for key, values in record.items()}
+
+
 def report():
     text = spice.netlist("benches/fixtures.spice", "benches/stage_rig.spice", "benches/stage_clocks.spice")
+    plan = windows()
     decks = []
-    for name, amplitude in CASES:
-        deck = (f"stress: {name} run for terminal-pair voltages\n" + spice.header() + text
-                + STIMULUS.format(amplitude=amplitude) + CONTROL.format(name=name))
-        decks.append((deck, name))
+    for case, amplitude in CASES:
+        for index, (shift, _, stop) in enumerate(plan):
+            name = f"{case}_{index}"
+            decks.append((stress_deck(text, name, amplitude, shift, stop), name))
     folder = spice.run_many(decks)
     subcircuits, top = parse(text)
     found = devices(subcircuits, top, "xstage")
     results = []
-    for name, _ in CASES:
+    for case, _ in CASES:
         blocks = {}
-        value, where = worst_pair(found, read_raw(os.path.join(folder, f"{name}.raw")), blocks)
-        print(f"# {name}: {len(found)} devices, worst pair {where}")
+        worst = (-1.0, None)
+        for index, (_, start, stop) in enumerate(plan):
+            record = window_of(read_raw(os.path.join(folder, f"{case}_{index}.raw")), start, stop)
+            value, where = worst_pair(found, record, blocks)
+            if value > worst[0]:
+                worst = (value, f"{where} in window {index}")
+        print(f"# {case}: {len(found)} devices, worst pair {worst[1]}")
         for block in sorted(blocks):
-            print(f"# {name} {block}: {blocks[block][0]:.4f} V at {blocks[block][1]}")
-        emit(f"{name}_max_terminal_v", value)
-        results.append((name, value, where))
+            print(f"# {case} {block}: {blocks[block][0]:.4f} V at {blocks[block][1]}")
+        emit(f"{case}_max_terminal_v", worst[0])
+        results.append((case, worst[0], worst[1]))
     case, value, where = worst_case(results)
     print(f"# worst of both: {case}, {where}")
     emit("devices_checked", len(found))

@@ -20,9 +20,10 @@ def write_columns(path, columns):
             handle.write(" " + " ".join(f"{value: .10e}" for value in row) + "\n")
 
 
-def bisection_columns(thresholds, polarity=(1,) * 6):
+def bisection_columns(thresholds, polarity=(1,) * 6, mismatch=0.0):
     """The record that the deck writes for comparators with these thresholds (volts)."""
-    columns = {"step": np.arange(STEPS, dtype=float), "supply": np.full(STEPS, SUPPLY)}
+    columns = {"step": np.arange(STEPS, dtype=float), "supply": np.full(STEPS, SUPPLY),
+               "mismatch": np.full(STEPS, mismatch)}
     for number, (threshold, sign) in enumerate(zip(thresholds, polarity), start=1):
         nominal = bisection.NOMINAL_V[number - 1]
         low, high = nominal - bisection.SPAN_V, nominal + bisection.SPAN_V
@@ -253,4 +254,31 @@ def test_record_without_a_comparator_fails(run_folder):
         del columns[name]
     write_columns(run_folder / "bisection.txt", columns)
     with pytest.raises(MeasurementError, match="no column tried6"):
+        bisection.main()
+
+
+def test_mismatch_sample_prints_thresholds_without_a_decision_record(run_folder, capsys):
+    thresholds = [nominal + offset for nominal, offset in zip(bisection.NOMINAL_V, OFFSETS_V)]
+    write_columns(run_folder / "bisection.txt", bisection_columns(thresholds, mismatch=1.0))
+    bisection.main()
+    printed = figures(capsys.readouterr().out)
+    assert printed["error_3_mv"] == pytest.approx(OFFSETS_V[2] * 1e3, abs=0.13)
+    assert "decision_ns" not in printed and "kick_mv" not in printed
+
+
+def test_unclear_mismatch_switch_fails(run_folder):
+    write_run(run_folder, DELAYS_S)
+    columns = bisection_columns(bisection.NOMINAL_V)
+    columns["mismatch"][3] = 1.0
+    write_columns(run_folder / "bisection.txt", columns)
+    with pytest.raises(MeasurementError, match="mismatch switch"):
+        bisection.main()
+
+
+def test_record_without_the_mismatch_switch_fails(run_folder):
+    write_run(run_folder, DELAYS_S)
+    columns = bisection_columns(bisection.NOMINAL_V)
+    del columns["mismatch"]
+    write_columns(run_folder / "bisection.txt", columns)
+    with pytest.raises(MeasurementError, match="no column mismatch"):
         bisection.main()

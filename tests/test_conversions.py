@@ -3,7 +3,7 @@ import pytest
 
 from measure.conversions import (after_lead_in, applied_dither, average_power, check_dither, conversion_table,
                                  dac_level, dither_sign_errors, dither_weight_errors, held_levels,
-                                 reconstruction_errors, report_sine, sampling_delay, steps_plan)
+                                 reconstruction_errors, report_sine, sampling_delay, steps_plan, steps_sequences)
 from measure.records import MeasurementError
 
 VDD = 1.8
@@ -224,7 +224,7 @@ def test_missing_raw_file_fails(tmp_path, monkeypatch):
 
 
 def test_steps_plan_probes_every_threshold_at_10_mv_and_each_bit_alone():
-    conversions = [entry for deck in steps_plan() for entry in deck[1:]]
+    conversions = [entry for deck, warm_up in steps_plan() for entry in deck[warm_up:]]
     levels = {round(level, 4) for level, _ in conversions}
     for threshold in (-0.5, -0.3, -0.1, 0.1, 0.3, 0.5):
         assert round(threshold - 0.01, 4) in levels and round(threshold + 0.01, 4) in levels
@@ -238,3 +238,21 @@ def test_held_levels_hold_through_each_edge():
     values = np.array([value for _, value in points])
     edges = TFIRST + np.arange(3) * PERIOD
     assert np.interp(edges, times, values) == pytest.approx([0.1, 0.2, 0.3])
+
+
+def test_steps_decks_count_each_conversion_once_after_its_own_predecessor():
+    plan = steps_plan()
+    counted = [entry for deck, warm_up in plan for entry in deck[warm_up:]]
+    assert counted == [entry for sequence in steps_sequences() for entry in sequence]
+    assert max(len(deck) for deck, _ in plan) <= 11
+    previous = None
+    for deck, warm_up in plan:
+        if warm_up == 2:
+            assert deck[1] == previous
+        previous = deck[-1]
+
+
+def test_every_steps_deck_starts_with_the_lead_in():
+    for deck, warm_up in steps_plan(per_deck=4):
+        assert deck[0] == (0.0, (0, 0, 0))
+        assert warm_up in (1, 2)

@@ -18,9 +18,9 @@ def clocks(time, count):
             np.where(started & (phase > 0.4e-9) & (phase < 25e-9), VDD, 0.0))
 
 
-def stage_vectors(time, vin, array_delay, comparator_delay, count):
-    """A stage that holds the input array_delay after each edge and decides on it comparator_delay after,
-    dither low, with the ideal residue at its outputs from 2 ns after the edge."""
+def stage_vectors(time, vin, array_delay, comparator_delays, count):
+    """A stage that holds the input array_delay after each edge and in which comparator k decides on it
+    comparator_delays[k - 1] after, dither low, with the ideal residue at its outputs from 2 ns after the edge."""
     record = {"time": time}
     record["v(ckt)"], record["v(ckb)"] = clocks(time, count)
     record["v(vinp)"] = 0.9 + vin / 2
@@ -34,8 +34,8 @@ def stage_vectors(time, vin, array_delay, comparator_delay, count):
     for index in range(count):
         edge = TFIRST + index * PERIOD
         held = np.interp(edge + array_delay, time, vin)
-        decided = np.interp(edge + comparator_delay, time, vin)
-        code = sum(decided > threshold for threshold in THRESHOLDS)
+        code = sum(np.interp(edge + delay, time, vin) > threshold
+                   for delay, threshold in zip(comparator_delays, THRESHOLDS))
         inner = 0 < code < 6
         value = 4 * (held - dac_level(code) + (np.sum(DITHER_STEPS) if inner else 0.0))
         window = (time >= edge + 2e-9) & (time < edge + PERIOD + 2e-9)
@@ -48,32 +48,54 @@ def stage_vectors(time, vin, array_delay, comparator_delay, count):
     return record
 
 
-def aperture_runs(array_delay, comparator_delay):
-    runs = []
-    for plan in aperture.decks(aperture.schedule()):
-        points = aperture.waveform(plan)
-        time = np.arange(0, TFIRST + len(plan) * PERIOD, 5e-12)
-        vin = np.interp(time, [point[0] for point in points], [point[1] for point in points])
-        runs.append((stage_vectors(time, vin, array_delay, comparator_delay, len(plan)), plan))
-    return runs
+# the pins cross about 0.1 ns after the source, as through the bench's 100 ohm into the arrays
+PIN_LAG = 100e-12
+
+
+def aperture_stage(array_delay, comparator_delays, lose_conversion=False):
+    def simulate(wave, plans):
+        records = []
+        for plan in plans:
+            points = aperture.waveform(plan)
+            time = np.arange(0, TFIRST + len(plan) * PERIOD, 5e-12)
+            vin = np.interp(time - PIN_LAG, [point[0] for point in points], [point[1] for point in points])
+            count = len(plan) - 1 if lose_conversion and wave == 1 else len(plan)
+            records.append(stage_vectors(time, vin, array_delay, comparator_delays, count))
+        return records
+    return simulate
 
 
 def test_aperture_skew_known_with_its_sign():
-    # the comparator samples 230 ps after the edge, which the 100 ps sweep places at 250 ps
-    comparator, array, spread = aperture.skew(aperture_runs(100e-12, 230e-12), VDD)
-    assert comparator == pytest.approx(250e-12, abs=5e-12)
+    brackets, sampled = aperture.search(aperture_stage(100e-12, (230e-12,) * 6), VDD)
+    comparators, skews, array, spread = aperture.skew(brackets, sampled)
+    # the record's clock crosses half the supply 2.5 ps before the edge, between its 5 ps points
     assert array == pytest.approx(100e-12, abs=5e-12)
-    assert spread < 5e-12
-    comparator, array, _ = aperture.skew(aperture_runs(300e-12, -30e-12), VDD)
-    assert comparator - array == pytest.approx(-350e-12, abs=6e-12)
+    assert spread < 2e-12
+    for number in (1, 4, 6):
+        assert comparators[number] == pytest.approx(230e-12, abs=5e-12)
+        assert skews[number] == pytest.approx(130e-12, abs=6e-12)
+
+
+def test_aperture_worst_skew_is_the_farthest_comparator_in_either_order():
+    early_first = (150e-12, 0, 0, 180e-12, 0, 260e-12)
+    brackets, sampled = aperture.search(aperture_stage(200e-12, early_first), VDD)
+    skews = aperture.skew(brackets, sampled)[1]
+    assert aperture.worst(skews) == pytest.approx(60e-12, abs=6e-12)
+    late_first = (90e-12, 0, 0, 180e-12, 0, 260e-12)
+    brackets, sampled = aperture.search(aperture_stage(200e-12, late_first), VDD)
+    skews = aperture.skew(brackets, sampled)[1]
+    assert aperture.worst(skews) == pytest.approx(-110e-12, abs=6e-12)
 
 
 def test_aperture_short_deck_fails():
-    runs = aperture_runs(100e-12, 230e-12)
-    record, plan = runs[1]
-    runs[1] = (record, plan + [("rise", 0.1, 0.0)])
     with pytest.raises(MeasurementError):
-        aperture.skew(runs, VDD)
+        aperture.search(aperture_stage(100e-12, (230e-12,) * 6, lose_conversion=True), VDD)
+
+
+def test_aperture_missing_record_fails():
+    stage = aperture_stage(100e-12, (230e-12,) * 6)
+    with pytest.raises(MeasurementError):
+        aperture.search(lambda wave, plans: stage(wave, plans)[:-1], VDD)
 
 
 def settling_record(tau, step_start=10e-9):

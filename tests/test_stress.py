@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from measure.records import MeasurementError
-from measure.stress import CASES, STIMULUS, devices, parse, worst_case, worst_pair
+from measure.stress import (CASES, DITHER, STIMULUS, WARM_UP, devices, parse, stress_deck, window_of, windows,
+                            worst_case, worst_pair)
 
 NETLIST = """
 .subckt boot VDD VSS IN G
@@ -93,5 +94,41 @@ def test_over_range_stimulus_is_past_full_scale():
     amplitudes = dict(CASES)
     assert 2 * amplitudes["full_scale"] == pytest.approx(0.8)
     assert 2 * amplitudes["over_range"] == pytest.approx(0.9)
-    text = STIMULUS.format(amplitude=amplitudes["over_range"])
+    text = STIMULUS.format(amplitude=amplitudes["over_range"], phase=0.0, dither=DITHER)
     assert "sin(0.9 0.45 " in text and "sin(0.9 -0.45 " in text
+
+
+def test_windows_cover_the_record_once():
+    plan = windows()
+    starts = [shift + start for shift, start, _ in plan]
+    stops = [shift + stop for shift, _, stop in plan]
+    assert starts[0] == 0 and stops[-1] == pytest.approx(430e-9)
+    assert starts[1:] == pytest.approx(stops[:-1])
+    assert all(start == pytest.approx(WARM_UP) for _, start, _ in plan[1:])
+    # at most 260 ns a deck, against 430 ns for one record
+    assert max(stop for _, _, stop in plan) <= 260e-9 + 1e-15
+
+
+def test_window_off_the_dither_period_fails():
+    with pytest.raises(MeasurementError):
+        windows((0.0, 150e-9, 430e-9))
+
+
+def test_shifted_deck_keeps_the_sine_phase(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    # 100 ns into the record the sine of 31/64 of the clock has turned 0.96875 times
+    text = stress_deck("", "x", 0.4, 100e-9, 160e-9)
+    assert "0 0 348.750000)" in text and "tran 20p 160.0n 0 97p" in text
+    assert "pulse(0 {vdd} 10n" in text
+    assert "0 0 0.000000)" in stress_deck("", "x", 0.4, 0.0, 160e-9)
+
+
+def test_window_reads_only_inside_and_a_short_record_fails():
+    time = np.linspace(0, 100e-9, 11)
+    record = {"time": time, "v(a)": np.arange(11.0)}
+    inside = window_of(record, 60e-9, 100e-9)
+    assert list(inside["v(a)"]) == [6.0, 7.0, 8.0, 9.0, 10.0]
+    with pytest.raises(MeasurementError):
+        window_of(record, 60e-9, 120e-9)

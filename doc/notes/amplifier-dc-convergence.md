@@ -5,3 +5,25 @@ The 241-point transfer sweep took two to four minutes a corner, and the log show
 Two things kept Newton from converging inside the closed replica loop. The deck had set vntol to 10 nV, which the loop's high-impedance nodes never met. The loop-break switch (see the loop break note) was a minimum-size PMOS with its body on VDD and no current through it.
 
 The switch's body is now on its source (vrep), and the decks tighten only reltol (1e-5). The transfer and trim sweeps run in about a minute a corner.
+
+## Source stepping at every point
+
+With the bootstrapped backend load and the present amplifier, every point of both sweeps again failed plain Newton, then dynamic gmin stepping, and was solved by true gmin stepping, about 1700 iterations a point. A run of amplifier_dc took 241 s at tt and one of amplifier_gain about 130 s. Raising itl2 to 400 did not help, and neither did removing the backend load or adding rshunt. Source stepping solves each point in about 400 iterations, so the decks set `noopiter gminsteps=0` and every point starts there.
+
+At reltol 1e-5, source stepping stopped on a slightly different point than gmin stepping (0.2 uV of residue), which moved the trim steps by up to 0.005%. At 1e-6 the trim figures agree with the old ones within 0.0001 of a percentage point, so the decks now run at 1e-6. A run then takes about 100 s (amplifier_dc) and 45 to 65 s (amplifier_gain) at tt on the same loaded machine. At ss_cold the old decks took 334 s and 174 to 194 s, the new ones 115 s and 45 to 68 s.
+
+`reset` returns every option to its default. The drift's reference sweep in amplifier_gain therefore ran at the default reltol of 1e-3 while the corner's sweep ran at 1e-5. The deck now sets the tolerance and the stepping again after the reset, together with the temperature.
+
+| Figure | tt before | tt now | ss_cold before | ss_cold now |
+|---|---|---|---|---|
+| gain at code 8 | 4.20858 | 4.20858 | 4.21808 | 4.21808 |
+| knee_error_mv | 0.150057 | 0.150062 | 0.132821 | 0.132776 |
+| trim_step_max_pct | 1.09663 | 1.0967 | 1.0968 | 1.09679 |
+| trim_step_min_pct | 1.09188 | 1.09194 | 1.08671 | 1.0867 |
+| trim_range_pct | 8.13752 | 8.13755 | 8.1265 | 8.12632 |
+| gain_drift_pct, -20 C and 1.71 V | 0.197886 | 0.200044 | 0.282411 | 0.282806 |
+| gain_drift_pct, -20 C and 1.89 V | 0.0253776 | 0.0253142 | 0.103752 | 0.10375 |
+| gain_drift_pct, 85 C and 1.71 V | 0.344157 | 0.344156 | 0.300515 | 0.300513 |
+| gain_drift_pct, 85 C and 1.89 V | 0.255232 | 0.255348 | 0.330465 | 0.3307 |
+
+The drift at -20 C and 1.71 V was the same at reltol 1e-5 for both sweeps (0.200044%), so the old figure carried the error of the reference's looser tolerance.

@@ -11,3 +11,5 @@ The 50 ps ceiling over the whole transient later made a run of the thresholds te
 With a 1 ns ceiling elsewhere, one mismatch sample at tt gave thresholds 3 to 11 mV away from the same deck with a 20 ps ceiling throughout, although the steps through both regenerations were at most 50 ps. With a 100 ps ceiling elsewhere the same sample matched the 20 ps run to the last bit for all six comparators, so the transient now runs with the breakpoints and a 100 ps ceiling. The large steps fell on the latch reset and on the dither units joining the taps, between the strobes. The cause within those events was not traced. Without mismatch the 1 ns ceiling had also put the decision time at ss_cold at 2.81 ns and the outer thresholds at plus and minus 6.5 mV at ff_hot, where the 100 ps ceiling gives 2.16 ns and 3.5 mV.
 
 Two runs of that sample, started together on a shared machine, took 74 s with the 50 ps deck, 57 s with the 1 ns ceiling and about 65 s with the 100 ps ceiling, so the run time is not yet near 30 s. Each transient starts from an operating point that needs gmin stepping, which takes about a third of a run.
+
+The two pulse sources have zero width, and ngspice sets such a source's breakpoints for its first pulse only, so the grids above never existed, and in the runs with these sources the deck's ceiling alone bounded the step through both regenerations (notes, "Comparator testbenches: run time").
