@@ -44,19 +44,19 @@ build/residue_amplifier.gds: layout/residue_amplifier.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/residue_amplifier.tcl < /dev/null
 	@test -s $@ || { echo "magic wrote no layout"; exit 1; }
 
-stage: netlists rtl
+stage: netlists rtl layout
 	signoff sim signoff/stage.toml function_steps --corner tt
 	signoff sim signoff/stage.toml function_sine --corner tt
 
 unit: setup netlists rtl
 	$(PYTHON) -m pytest -q tests
 
-test: setup netlists rtl unit
+test: setup netlists rtl layout unit
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
 CROSSING_BENCHES := sampler thresholds amplifier_dc stability startup backend_track array_timing
-crossings: setup netlists rtl
+crossings: setup netlists rtl layout
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --out build/crossings
 	$(PYTHON) doc/crossings.py build/crossings "commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
 

@@ -93,8 +93,8 @@ The project needs, on the machine: ngspice 45 with its XSPICE code models and d_
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, writes the cell netlists and the logic, and runs the whole stage at the typical corner, printing its figures |
-| `make test` | the same set-up, the unit tests, then `signoff run` on every configuration in `signoff/` |
-| `make layout` | draws the residue amplifier's core with Magic into `build/` (placed, not yet wired) |
+| `make test` | the same set-up, the layout, the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws and wires the residue amplifier's core with Magic into `build/`, which the stage's benches simulate once extracted |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, written to `doc/crossings.md` |
 
 The Python packages are installed into a virtual environment under `build/venv`, which the Makefile puts first on PATH for the benches. `.ci/run` installs the Debian packages it needs where they are missing (make, rsync, Icarus Verilog, xschem, Python 3 with venv and pip), calls `make test` from a clean tree and prints `signoff/pending`.

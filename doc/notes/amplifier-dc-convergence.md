@@ -27,3 +27,7 @@ At reltol 1e-5, source stepping stopped on a slightly different point than gmin 
 | gain_drift_pct, 85 C and 1.89 V | 0.255232 | 0.255348 | 0.330465 | 0.3307 |
 
 The drift at -20 C and 1.71 V was the same at reltol 1e-5 for both sweeps (0.200044%), so the old figure carried the error of the reference's looser tolerance.
+
+## On the extracted core
+
+On the extracted core the sweeps still fall back to true gmin stepping at nearly every point, as they do on the schematic, but a point costs about 10 s of one core instead of 1.4 s, because the extraction keeps every finger as its own device (403 against about 100). The amplifier_dc bench took 25 to 28 minutes at tt against 4 minutes on the schematic. Raising itl2 to 300 made six points slower (47 s against 24 s), and leaving out the wiring capacitance saved only a fifth.

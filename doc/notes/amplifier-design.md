@@ -23,7 +23,7 @@ A second replica column gives vcmref, the input common mode at which the pair so
 | Part | Devices | Size |
 |---|---|---|
 | input pair | cross-coupled quad, each half 15 x 4.5/0.25 | 135 um a side, body on its own source in an isolated p-well |
-| cascodes | 30 x 4.5/0.15 a side | gate at vcmref + 0.33 V, 45 x 45 um MIM on the gate |
+| cascodes | 30 x 4.5/0.15 a side | gate at vcmref + 0.33 V, four 22.5 x 22.5 um MIM plates on the gate (2025 um2) |
 | tails | 30 x 15/1 a side over 148 ohm (15 strings of three 2 um units) | 0.77 mA a side at tt |
 | loads | three strings of three units a side | 1.65 kohm |
 | degeneration | 1 ‖ 1 ‖ 2 ‖ 5 ‖ 8 units plus the trim | 550 ohm at code 8 |
@@ -36,7 +36,7 @@ A second replica column gives vcmref, the input common mode at which the pair so
 | error amplifier | 2/1 pair, 5/2 loads, 7 uA | |
 | target divider | 16 segments of 90 um, tap at 10 from VSS | 5.4 uA |
 | VCMA driver | 2 x 5/0.5 pair, 15/1 tail; 4:5 PMOS mirror, 1:2 NMOS mirror, 1:3 PMOS mirror to the output; 11.25/1 sink | 26 uA tail, 20 uA output |
-| VCMA decoupling | 40 x 40 um MIM | 3.2 pF |
+| VCMA decoupling | four 20 x 20 um MIM plates (1600 um2) | 3.2 pF |
 
 The trim switches sit at the centre of their branches, where the signal is common mode, so their on-resistance (about 0.6% of the branch, the widths binary like the branch conductances) neither distorts nor drifts noticeably.
 
