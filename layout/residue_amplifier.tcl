@@ -350,7 +350,7 @@ resistor_row replica_load 5.95 {{VDD 30 vrep}}
 shelf
 
 # bias decoupling, split into plates that the generator can draw
-foreach k {0 1 2 3} { mim CVO$k 20 VCMA VSS }
+foreach k {0 1 2 3 4 5} { mim CVO$k 20 VCMA VSS }
 foreach k {0 1 2 3} { mim CVC$k 22.5 vcasc VSS }
 
 # replica bleed, in the bleeds' 20 um fingers, as tall as the plates

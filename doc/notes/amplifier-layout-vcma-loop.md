@@ -25,3 +25,7 @@ Attempts, with the margin at tt:
 5. The tracks of nets that reach one channel only assigned first, lowest in the channel, the net with the most risers first, and the driver moved to a shelf of its own: 58.8 degrees, with bufa, bufb and bufg down to 16, 17 and 11 fF. About 10 fF of bufb's 17 fF then lay in the top cell's straps, risers and track, and the rest inside the devices' cells.
 
 The later changes made for the outputs (see the note on settling of the drawn core) added 0.7 degrees. The margin is now 57.0 degrees at ff_hot, 59.5 at tt and 63.6 at ss_cold against the limit of 60. A driver drawn as one compact block, with its devices abutted and no shelf channel, would be the next step. Retuning the driver's mirrors is a design change and is not part of the layout.
+
+## Fix
+
+The driver's loop is now slowed by its load instead. VCMA carries six 20 um plates (4.8 pF) in place of four, which lowers the unity-gain frequency from about 50 MHz to 38 MHz at tt, below the second pole that the wiring moved. On the extracted core the margin is 68.4 degrees at tt, 71.5 at ss_cold and 66.6 at ff_hot (`signoff sim signoff/stage.toml stability`, one run each), and the replica loop keeps 86.3 to 86.8 degrees.
