@@ -58,6 +58,10 @@ xsamplen vdd 0 cks inn bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 trackn bootstrap_
 xarrayn vdd 0 ckt cks topn vcma refn refp vcm vdn vdp bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9
 + high k5 k5 k5 k5 low low k1 k1 k1 k1 high dith2 dith1 dith0 trackn capacitor_dac
 
+* the default reltol leaves about 0.15 mV of scatter between conversions that should read alike,
+* 0.6% of the 12.5 mV step, so the held values need the tighter setting
+.option reltol=1e-4
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -190,7 +190,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 36
      - Found in the review of the landed stage. The array's dither steps had no mismatch row, and P1 refers the backend to the DAC step through them.
      - serious
-     - A fixed-seed run of 10 samples reads each dither step against 25, 12.5 and 6.25 mV through the DAC step, with the ladder and both arrays, against the budget's 0.2% for P1. Every step is short by a systematic 0.02 to 0.03 mV (-0.58% on the 6.25 mV step without mismatch), half of which grows with the top plates' level. Not fixed.
+     - A fixed-seed run of 10 samples reads each dither step against 25, 12.5 and 6.25 mV through the DAC step, with the ladder and both arrays, against the budget's 0.2% for P1. Every step is short by a systematic 0.036 mV (-0.58% on the 6.25 mV step without mismatch), because the top-plate reset's boost forms while the top plates still hold the last residue. A boost held back until the top plates have returned to their reset level gave 0.006% without mismatch and 0.043 to 0.259% over the samples, but raised the overstress figure to 2.009 V at ff_hot, so it is not in the design. The deck now runs at reltol 1e-4. Missed and listed.
      - ``dither_step_error`` (new own row, missed, pending)
    * - 37
      - Found in the review of the landed stage. The trim spanned -6.3% to +5.3% against the architecture's +-8%, with steps that shrank with the code, and the amplifier's own gain drifted 0.63% at ff, -20 C and 1.89 V, a crossing that no corner ran.

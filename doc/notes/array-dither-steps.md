@@ -8,14 +8,30 @@ By the kit's mismatch figures the ladder alone uses most of that. A segment is t
 
 `dither_steps` holds both samplers, both arrays and the ladder with its taps (VDP at t10, VDN at t6) and reads the differential top-plate voltage 24.5 ns into each hold phase, where the backend samples. The comparator outputs are driven: after a lead-in conversion it converts at code 1 and at code 5 with all dithers high (the DAC span of 0.8 V), then at code 5 with dither 2, 1 and 0 low in turn. Each dither step is half its toggle, scaled by 0.8 V over the span.
 
-## Results
+The deck runs with `reltol=1e-4`. At the default of 1e-3, two conversions of mismatch sample 1 that start from the same state except the previous conversion's dither read 0.16 mV apart at the top plates, 0.6% of the 12.5 mV step. At 1e-4 they agree within 2 uV, and a run takes about 4 minutes instead of 2.
 
-Ten samples at tt (seeds of `signoff sim --samples 10`):
+## Memory of the last residue
 
-| Step | ideal | mean | sigma | mean error |
-|---|---|---|---|---|
-| d2 | 25 mV | 24.979 mV | 0.023 mV | -0.08% |
-| d1 | 12.5 mV | 12.473 mV | 0.012 mV | -0.22% |
-| d0 | 6.25 mV | 6.220 mV | 0.010 mV | -0.48% |
+The design misses at every sample (0.21% to 0.72% at the default reltol, worst step d0). Without mismatch every step was short by the same 0.036 mV, so the error sat in the code 5 conversion that all three steps are read against, not in the dither units. That conversion follows one at code 1. With a second code 5 conversion added, the second one read 0.056 mV higher than the first (differential, at the top plates), which is the whole shortfall.
 
-The row `dither_step_error` misses at every sample (0.21% to 0.72%, worst step d0). The mismatch spread is within the estimate above, but every step is short by about the same 0.02 to 0.03 mV, which is 0.48% of the smallest. A run without mismatch gives -0.15%, -0.28% and -0.58% for d2, d1 and d0, so the shortfall is systematic. It is settled by 18 ns into the hold phase, so it is not the taps' recovery (the taps' 3.6 pF against about 750 ohm, some 3 ns). With the toggles taken at code 3 instead of code 5, where the top plates sit near their reset level, the same run gives -0.08%, -0.14% and -0.29%. About half of the shortfall therefore grows with the top plates' distance from their reset level, which points at the voltage dependence of the top-plate node (the reset switch's junction and the unit capacitors), and the rest is an offset of about 0.018 mV a toggle whose cause has not been traced.
+The cause was the top-plate reset's bootstrap. Its gate node and boot capacitor become one floating node at the start of track, while the top plates still sit at the last hold level, and the reset switch's overlap to the top plate puts that level into the node's charge. The boosted gate then read 5.9 mV lower on one side and 5.9 mV higher on the other after a code 5 conversion than after a code 1 conversion, and the switch's turn-off charge carried the difference onto the next sample. A boot capacitor of 20 x 20 um instead of 14 x 14 um halved the memory to 0.027 mV, as the coupling ratio predicts. The toggles at code 3 gave half the shortfall of those at code 5 because code 3 lies half as far from code 1.
+
+## Held-back boost, not in the design
+
+Three attempts were run on the cause above. None is in the design, because the first raised the overstress figure past its limit and the fixes tried for that moved the overstress elsewhere.
+
+1. The reset's boost started about 2.4 ns into track at tt, once the track switches had brought the bottom plates to the input and the floating top plates back to their reset level. An RC-delayed copy of CKT (tok, 24 um of res_high_po_0p35 into a 6 x 6 um capacitor) gated the start of track only, the discharge was held by a second device on NAND(tok, CKT), and the boost start and the hold device's delay line followed the same AND of tok and CKT. A 2/1 um nfet gate load on tok kept the fall of CKT from kicking it past VDD.
+2. The same circuit with the deck at reltol 1e-4 (kept in the deck, see Testbench).
+3. The same circuit with the sampler's discharge gate (x3) as a nor2_2, to hold dis at VSS against the discharge device's Miller kick. Swapping x3's inputs instead was also run.
+
+| Attempt | worst step, no mismatch at tt | 10 samples at tt | overstress at ff_hot |
+|---|---|---|---|
+| before | 0.58% | 0.21 to 0.72% | 1.978 V |
+| 1 | 0.005% | 0.045 to 0.598% | 2.009 V (sampler x3, dis to its inner pmos stack node) |
+| 2 | 0.006% | 0.043 to 0.259% (sample 5 only) | 2.009 V |
+| 3, x3 as nor2_2 | not run | not run | 2.052 V (sampler x1, VDD to trkd) |
+| 3, x3's inputs swapped | not run | not run | 2.243 V (sampler x3) |
+
+Without mismatch at reltol 1e-4 the held-back boost gave 0.013% at ss_cold and 0.012% at ff_hot. With it, what remained over the 10 samples was the passives' own mismatch, a little above the estimate above (0.12% sigma for d0). In sample 5 all three steps were short (-0.15%, -0.13% and -0.26%), the ladder's ratio of the dither span to the reference span (about -0.14%, common to the three) plus the d0 unit against the DAC span (about -0.12%). Ten samples within 0.2% would need the ladder's share roughly halved, which takes segments of about four times the area, or dither units matched better to the DAC span than the array's unit size allows.
+
+The next step is a held-back boost whose sampler and array gates are checked in the overstress bench at ff_hot before the dither figures, with the sampler's discharge path built from own devices instead of the kit's nor2 cells.

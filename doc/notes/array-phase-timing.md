@@ -30,12 +30,17 @@ The float limit comes from the decisions. In `function_steps` at tt the first th
 
 ## Float at ss_cold
 
-The float misses its limit at ss_cold. Three versions were run.
+The float misses its limit at ss_cold. Four versions were run.
 
 | Version | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | enable from the gate sense, sense pmos 0.42/1 um | 1.58 ns | not run | not run |
 | sense 2/1 um nmos and pmos, fallback delay near 1 ns | 0.99 ns | 1.23 ns | not run |
 | protect and discharge devices doubled, boost start held back one stage | 0.88 ns | 1.14 ns | 0.75 ns |
+| each group driver enabled on its final stage, enable gate nor2_8, run with the held-back reset boost of the note on the dither steps (not kept) | 0.87 ns | 1.12 ns | not run |
 
-A 1 um pass nmos in the group drivers with inv_2 behind it was also simulated at ss_cold and gave 1.16 ns, because the larger gates slowed the enable itself. At ss_cold the float is what remains of CKS's 0.2 ns lag once the top plates have opened (0.03 ns), the discharge start (0.22 ns), the discharge (0.24 ns), the sense (0.12 ns) and the enable with the driver (0.5 ns). The next step is a driver that takes the enable on its final stage, so that the reference switch closes one stage after the enable instead of three.
+A 1 um pass nmos in the group drivers with inv_2 behind it was also simulated at ss_cold and gave 1.16 ns, because the larger gates slowed the enable itself. At ss_cold the float is what remains of CKS's 0.2 ns lag once the top plates have opened (0.03 ns), the discharge start (0.22 ns), the discharge (0.24 ns), the sense (0.12 ns) and the enable with the driver (0.5 ns).
+
+In the fourth version each group driver was a nand2_1 for the pmos switch gate (the decision and en) and a nor2_1 for the nmos switch gate (en_b and the inverted decision), so that each switch gate was one stage after its enable instead of three. The nand inputs load en about four times as much as the pass gates do, and en's gate became a nor2_8. At tt and 0.4 V the path from TRACKING to group 1's nmos gate shortened from 313 ps to 268 ps, but TRACKING fell 20 ps later under the larger gate, so the float shrank by only 0.02 ns at tt and at ss_cold. The break-before-make gap at track start grew to 0.17 ns at tt and 0.23 ns at ss_cold, because the reference switches let go sooner. The version was not kept, because it leaves the row missed and its stacks have the arrangement that the note on overstress found pumped past the rail (a decision that stays low next to the output while the enable switches every cycle). It was not run through the stress testbench.
+
+The float stays missed at ss_cold with the third version, which is the design. What is left is the sampler's own discharge and sense, which set when the enable can start, and an enable path of three stages.

@@ -36,3 +36,7 @@ Worst pair of each block over both cases (`stress`, full scale and 0.1 V past it
 The input 0.1 V past full scale moves no block's worst pair by more than 4 mV.
 
 The comparators are outside this note and still exceed the limit. Their worst pairs are the inner node of the nor2_1 in the SR latch (xheldb: 2.129 V at tt, 2.044 V at ss_cold, 2.126 V at ff_hot), the same stack pumping as above, and the preamplifier's load devices (xmndxa and xmndya, 2.046 V at ff_hot, 1.953 V at tt).
+
+## Sampler's discharge gate with the array's boost held back
+
+A trial that held back the start of the array's reset boost (see the note on the dither steps) raised the worst pair at ff_hot from 1.978 V to 2.009 V, at the sampler's x3 (nor2_1 of CKS and trkd, driving dis) between dis and its inner pmos stack node. With x3 as a nor2_2 the worst pair moved to the sampler's x1 (VDD to trkd, 2.052 V), and with x3's inputs swapped it read 2.243 V at x3. The trial is not in the design.
