@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases by hand and in small numpy experiments, without circuit simulation, and reported only faults that they could show. A second reading of the plan against the specification added rows 14 to 17. Rows 18 to 20 were found by the first whole-stage runs. Rows 21 to 25 come from a separate review pass made here, with no part in the design, of the changes to the architecture (the VCMA driver, the bootstrapped top-plate reset, the preamplifier ahead of the comparator latch and the delayed array clocks). It worked the cases by hand and with short simulations of the schematic netlists, not with whole-stage runs. Rows 26 to 40 come from a review of the landed stage, which read the netlists, benches and measurements, ran a clean-clone CI and the crossings, and read the waveforms of ``function_steps`` at tt, and from the work that fixed its findings. Rows 41 to 45 come from a separate review pass made here, with no part in the design, of the changes in rows 26 to 40, which worked the cases by hand and with short simulations of the schematic netlists. Each row gives the failing case, its severity, the fix that the design carries, and the specification row or run that shows it closed. A row marked pending is listed in ``signoff/pending`` until the part that covers it is built.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases by hand and in small numpy experiments, without circuit simulation, and reported only faults that they could show. A second reading of the plan against the specification added rows 14 to 17. Rows 18 to 20 were found by the first whole-stage runs. Rows 21 to 25 come from a separate review pass made here, with no part in the design, of the changes to the architecture (the VCMA driver, the bootstrapped top-plate reset, the preamplifier ahead of the comparator latch and the delayed array clocks). It worked the cases by hand and with short simulations of the schematic netlists, not with whole-stage runs. Rows 26 to 40 come from a review of the landed stage, which read the netlists, benches and measurements, ran a clean-clone CI and the crossings, and read the waveforms of ``function_steps`` at tt, and from the work that fixed its findings. Rows 41 to 45 come from a separate review pass made here, with no part in the design, of the changes in rows 26 to 40, which worked the cases by hand and with short simulations of the schematic netlists. Rows 46 to 50 were found while drawing and extracting the amplifier's core and while shortening and refining the benches. Each row gives the failing case, its severity, the fix that the design carries, and the specification row or run that shows it closed. A row marked pending is listed in ``signoff/pending`` until the part that covers it is built.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +215,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 41
      - Found by a separate review pass of the changes to the architecture in rows 26 to 40. At ss, 85 C, 1.71 V and low R the pair current rises to 1.07 mA (0.77 mA at tt) and the bleeds carry 0.60 mA, so at 0.2 V of differential input the falling side's cascode and tail and the rising side's bleed leave saturation. The output falls 5.5% short of linear against 1.9% at tt, and after a correction fused at 27 C about 3.2 mV stays at the architecture's peak amplifier input.
      - serious
-     - Open. Room in the stack at 1.71 V (wider tail, cascode and bleed devices), or a bound on how far the constant-gm current climbs at low R and high temperature. Listed with the crossing runs in ``signoff/pending``.
+     - Open. Room in the stack at 1.71 V (wider tail, cascode and bleed devices), or a bound on how far the constant-gm current climbs at low R and high temperature. The crossing runs meet the amplifier's rows there (knee error 0.83 mV). Listed in ``signoff/pending``.
      - ``crossing_runs`` (``amplifier_dc`` at ss, 85 C, 1.71 V, low R)
    * - 42
      - Found by the same review pass. All six stress decks (full scale and beyond it at every corner) were stopped by the machine's memory at about 1.3 GB each in a whole run, beside the aperture's fifteen decks, so the 1.98 V rule had no figure for the changed cells.
@@ -237,3 +237,28 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - minor
      - Each of those pulls is in series with a device on ckbb or ckb, so it lets go at once when track starts. ``backend_track`` reads 1.93, 2.08 and 0.71 mV at the three corners.
      - ``backend_track``, ``settling``
+   * - 46
+     - Found on the first extraction of the wired core. The outputs carried about 315 fF of wiring against the schematic's 20 fF estimate, and the stage's settling error at ss_cold grew to 2.12 mV against 1.6 mV.
+     - serious
+     - Drain and source straps 2 um apart, metal1 and diffusion contacts only where the straps land, the output straps kept apart, and the band-limit MIM next to the output trunks: 140 and 150 fF, 1.512 mV (notes, "Residue amplifier: settling on the drawn core").
+     - ``settling`` on the extracted core
+   * - 47
+     - Found on the same extraction. The wiring on the VCMA driver's inner nodes (11 to 25 fF each) lowered its second pole, and the VCMA loop's margin fell from 66 to 70 degrees to 41 degrees at tt. Five placements brought it back to 59.5 degrees at tt and 57.0 at ff_hot.
+     - serious
+     - VCMA carries six 20 um MIM plates (4.8 pF) instead of four, which lowers the loop's unity-gain frequency to 38 MHz at tt: 68.4, 71.5 and 66.6 degrees at tt, ss_cold and ff_hot extracted.
+     - ``vcma_loop`` on the extracted core
+   * - 48
+     - Found when the aperture bench first bisected comparators 1 and 6 as well as the inner one. The outer comparators sample 113 to 125 ps before the array at tt and ss_cold against 100 ps.
+     - serious
+     - Open. An earlier array edge was tried and moved a comparator's own instant out of the search (notes, "Outer comparators sampled early against the array"). Listed in ``signoff/pending``.
+     - ``sampling_skew``
+   * - 49
+     - Found on the extracted core. Every DC sweep point fails plain Newton and gmin stepping, and with 403 finger devices an amplifier_dc run took 25 to 28 minutes at tt.
+     - minor
+     - Every point starts with source stepping (reltol 1e-6 to land on the gmin-stepped figures): 5.3 minutes at tt. The cause of the failed Newton steps is not found. Listed in ``signoff/pending``.
+     - ``residue_knee``, ``trim_step``, ``trim_range``, ``amplifier_gain_drift`` run times
+   * - 50
+     - Found while shortening the comparator testbenches. The rig's breakpoint sources gave one breakpoint each instead of a grid, and a 200 ps step ceiling moved thresholds by up to 9 mV.
+     - minor
+     - The 100 ps ceiling stays and the comments say what the sources do; the strobe is high for 5 ns and the search spans +-64 mV, each checked for identical thresholds (notes, "Comparator testbenches: run time").
+     - ``threshold_1`` to ``threshold_6``
