@@ -5,6 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from results import limit
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -43,16 +45,10 @@ def main(folder, run):
               "|---|---|" + "---|" * len(corners) + "---|"]
     for spec in config["spec"]:
         name = spec["name"]
-        if "min" in spec and "max" in spec:
-            bound = f"{spec['min']:g} to {spec['max']:g}"
-        elif "min" in spec:
-            bound = f"at least {spec['min']:g}"
-        else:
-            bound = f"at most {spec['max']:g}"
         cells = [f"{values.get(name, {})[corner]:.4g}" if corner in values.get(name, {}) else "no value"
                  for corner in corners]
         status = verdicts.get(name, "no verdict")
-        lines.append(f"| {name} | {bound} {spec.get('unit', '')} | " + " | ".join(cells) + f" | {status} |")
+        lines.append(f"| {name} | {limit(spec)} | " + " | ".join(cells) + f" | {status} |")
     (ROOT / "doc/crossings.md").write_text("\n".join(lines) + "\n")
 
 
