@@ -86,6 +86,12 @@ The table below is written by `python3 doc/results.py build/signoff/stage` from 
 
 Run: `.ci/run` on a clean clone of commit 6b53625 with an empty HOME, 2026-12-21, signoff 1.6c (`signoff run` on `signoff/residue_amplifier.toml` and `signoff/stage.toml`, schematic netlists, no layout extracted). Both ended `SIGNOFF OPEN`, and the run took 2590 s of wall time on 8 cores, 2393 s of it in the stage's spec check and 164 s in its fault check. The stretch rows are printed by signoff and gate nothing. The noise figures are at 85 C at each process and supply. The rows of the model, the estimator and the flow are not built yet, and the drawn core and the model, layout and logic faults are listed in `signoff/pending` with the open design items.
 
+## Drawn core
+
+The residue amplifier with its bias is drawn by `layout/residue_amplifier.tcl` from the kit's device generators: the input pair as a cross-coupled quad over its own deep n-well, the load, degeneration and trim rows interdigitated with a dummy at each end, each device in its own guard ring, and the nets in metal channels between the shelves. It measures 355 x 556 um (197,468 um^2) and carries 5,068 fF of extracted wiring. In the CI run of commit 9ebfa85, `signoff run signoff/residue_amplifier.toml` passed DRC in KLayout and Magic, matched 403 devices and 11 ports in LVS, held the replica loop at 86.3 to 86.8 degrees on the extraction, caught the planted latch-up slip in the bleeds, and ended `SIGNOFF PASS`. Every stage bench simulates the extracted core. The picture below is written by `layout/plot.py` from the GDS that `make layout` writes.
+
+![Residue amplifier layout](doc/residue_amplifier_layout.png)
+
 ## Setting up and running
 
 The project needs, on the machine: ngspice 45 with its XSPICE code models and d_cosim, xschem, Magic, Icarus Verilog, GNU make, Python 3 with venv and pip, the SKY130 PDK under `$PDK_ROOT` (sky130A), and `signoff`, the tested sign-off command that judges every row. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.

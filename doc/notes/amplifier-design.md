@@ -6,7 +6,7 @@ Each trim bit acts at both ends of the gain. It adds conductance across the dege
 
 A constant-gm core sets the pair current, so that gm times the unit resistance holds over process and temperature. The pair current then moves with the mobility, and PMOS bleeds at the outputs take up the difference so that the outputs rest at 0.625 VDD (the loads drop 0.675 V at 1.8 V). A replica of one side at 1/30 scale and an error amplifier set the bleeds' gate. The tails copy a reference of three tail fingers, which keeps nbias stiff against the common-mode kick at the start of each hold phase.
 
-A second replica column gives vcmref, the input common mode at which the pair sources sit about 0.32 V up, and the cascode gate above it. A driver copies vcmref to VCMA with a low output impedance, because the top-plate reset draws 0.4 to 0.8 pC from VCMA at every track phase. It is an NMOS pair with a PMOS mirror load whose difference current is folded through two mirrors to a PMOS source at the output, against a fixed sink. The output node is the loop's dominant pole, and a 3.2 pF MIM inside the cell keeps the loop stable without outside decoupling.
+A second replica column gives vcmref, the input common mode at which the pair sources sit about 0.32 V up, and the cascode gate above it. A driver copies vcmref to VCMA with a low output impedance, because the top-plate reset draws 0.4 to 0.8 pC from VCMA at every track phase. It is an NMOS pair with a PMOS mirror load whose difference current is folded through two mirrors to a PMOS source at the output, against a fixed sink. The output node is the loop's dominant pole, and a 4.8 pF MIM inside the cell keeps the loop stable without outside decoupling.
 
 ## Ports
 
@@ -15,7 +15,7 @@ A second replica column gives vcmref, the input common mode at which the pair so
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | INP, INN | in | top plates (INP from the N array, INN from the P array) |
 | OUTP, OUTN | out | residue into the backend sampling switches |
-| VCMA | out | common mode for the top-plate reset, 1.06 to 1.13 V over the corners; 3.2 pF inside, stable with any added decoupling up to the stage's 9 pF and beyond |
+| VCMA | out | common mode for the top-plate reset, 1.06 to 1.13 V over the corners; 4.8 pF inside, stable with any added decoupling up to the stage's 9 pF and beyond |
 | TRIM3 to TRIM0 | in | static gain trim, 1.8 V logic; gain rising with code; the whole stage reaches 4.0 at code 9 at tt |
 
 ## Devices
@@ -36,7 +36,7 @@ A second replica column gives vcmref, the input common mode at which the pair so
 | error amplifier | 2/1 pair, 5/2 loads, 7 uA | |
 | target divider | 16 segments of 90 um, tap at 10 from VSS | 5.4 uA |
 | VCMA driver | 2 x 5/0.5 pair, 15/1 tail; 4:5 PMOS mirror, 1:2 NMOS mirror, 1:3 PMOS mirror to the output; 11.25/1 sink | 26 uA tail, 20 uA output |
-| VCMA decoupling | four 20 x 20 um MIM plates (1600 um2) | 3.2 pF |
+| VCMA decoupling | six 20 x 20 um MIM plates (2400 um2) | 4.8 pF |
 
 The trim switches sit at the centre of their branches, where the signal is common mode, so their on-resistance (about 0.6% of the branch, the widths binary like the branch conductances) neither distorts nor drifts noticeably.
 

@@ -9,7 +9,7 @@ The layout is drawn and wired by one Magic script, layout/residue_amplifier.tcl,
 | 3 | VCMA driver, in the order of its signal path, with its loop-break switch |
 | 4 | VCMA reference and replica pair over a deep n-well, replica cascode, replica loop-break switch, error amplifier |
 | 5 | bias resistors: 20 units of 8 um, core rb (10 units), replica load (30 units) |
-| 6 | VCMA decoupling (four 20 um plates), cascode-gate decoupling (four 22.5 um plates), replica bleed |
+| 6 | VCMA decoupling (six 20 um plates), cascode-gate decoupling (four 22.5 um plates), replica bleed |
 | 7 | constant-gm core, start-up and mirrors |
 | 8 and 9 | input pair as a cross-coupled quad over one deep n-well (MINNb and MINPb under MINPa and MINNa, so that each side's halves lie on a diagonal), cascodes either side |
 | 10 | loads, 18 units in strings P, N, N, P, P, N |
