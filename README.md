@@ -27,26 +27,26 @@ The thresholds move by at most 2 mV over the input common-mode range (row `thres
 
 ## Results
 
-The table below is written by `python3 doc/results.py build/signoff/stage` from signoff's report and figures of one `signoff run signoff/stage.toml`, the run named under it, and every status is signoff's own verdict in that run. Each figure is on the schematic netlists, at the corner of its column; rows with mismatch give the mean minus and plus 3 sigma over their samples, and rows with a range give the least and greatest value over their supply and temperature points. A missed row is listed in `signoff/pending` with its figure and reason, and a row marked not built has no bench yet.
+The table below is written by `python3 doc/results.py build/signoff/stage` from signoff's report and figures of one `signoff run signoff/stage.toml`, the run named under it, and every status is signoff's own verdict in that run. Each figure is on the schematic netlists of the leaf cells with the extracted netlist of the residue amplifier, at the corner of its column; rows with mismatch give the mean minus and plus 3 sigma over their samples, and rows with a range give the least and greatest value over their supply and temperature points. A missed row is listed in `signoff/pending` with its figure and reason, and a row marked not built has no bench yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| residue_gain | 3.88 to 4.12 V/V | 4.005 | 3.981 | 3.996 | met |
-| settling | at most 1.6 mV |  | 0.6157 |  | met |
+| residue_gain | 3.88 to 4.12 V/V | 4.01 | 4.006 | 3.993 | met |
+| settling | at most 1.6 mV |  | 1.525 |  | met |
 | threshold_1 | -45 to 45 mV | -23.67 to 28.33 | -23.52 to 27.58 | -24.06 to 29.66 | met (3sigma of 30 samples) |
 | threshold_2 | -45 to 45 mV | -13.42 to 19.75 | -12.88 to 18.61 | -13.97 to 20.77 | met (3sigma of 30 samples) |
 | threshold_3 | -45 to 45 mV | -16.9 to 17.5 | -16.66 to 17.19 | -18.11 to 18.78 | met (3sigma of 30 samples) |
 | threshold_4 | -45 to 45 mV | -17.07 to 19.2 | -16.54 to 18.74 | -18.38 to 20.85 | met (3sigma of 30 samples) |
 | threshold_5 | -45 to 45 mV | -18.89 to 16.02 | -18.35 to 15.75 | -20.24 to 16.97 | met (3sigma of 30 samples) |
 | threshold_6 | -45 to 45 mV | -23.82 to 22.02 | -23.1 to 21.9 | -25.13 to 22.86 | met (3sigma of 30 samples) |
-| input_noise | at most 250 uV rms | 167.4 | 157.4 | 177.8 | met |
-| power | at most 4 mW | 3.911 |  |  | met |
-| function_typical | at most 20 mV | 3.937 |  |  | met |
-| function | at most 20 mV | 5.877 | 3.658 | 9.616 | met |
-| residue_range | at most 0.8 V | 0.6526 | 0.6597 | 0.6395 | met |
-| overstress | at most 1.98 V | 1.953 | 1.95 | 1.978 | met |
-| output_cm_loop | at least 60 degrees | 88.28 | 88.44 | 88.25 | met |
-| bias_startup | at most 5 us | 0.5289 | 0.7508 | 0.3728 | met |
+| input_noise | at most 250 uV rms | 158.6 | 149.2 | 168.6 | met |
+| power | at most 4 mW | 3.897 |  |  | met |
+| function_typical | at most 20 mV | 5.027 |  |  | met |
+| function | at most 20 mV | 7.323 | 5.25 | 11.21 | met |
+| residue_range | at most 0.8 V | 0.6469 | 0.6535 | 0.6333 | met |
+| overstress | at most 1.98 V | 1.953 | 1.951 | 1.973 | met |
+| output_cm_loop | at least 60 degrees | 86.41 | 86.77 | 86.29 | met |
+| bias_startup | at most 5 us | 0.5814 | 0.8173 | 0.3907 | met |
 | sndr | at least 56 dB |  |  |  | not built, pending |
 | sndr_mismatch | at least 56 dB |  |  |  | not built, pending |
 | residue_range_mismatch | at most 0.8 V |  |  |  | not built, pending |
@@ -66,25 +66,25 @@ The table below is written by `python3 doc/results.py build/signoff/stage` from 
 | flow_violations | at most 0 |  |  |  | not built, pending |
 | dither_polarity | at most 0 | 0 | 0 | 0 | met |
 | dither_weights | at most 0 | 0 | 0 | 0 | met |
-| residue_range_sine | at most 0.8 V | 0.466 |  |  | met |
-| sampling_skew | -100 to 100 ps | -53.66 | -21.41 | -81.31 | met |
-| gain_drift | at most 0.5 % | 0 | 0.1036 | 0.2145 | met |
-| vcma_loop | at least 60 degrees | 67.63 | 69.76 | 66.3 | met |
+| residue_range_sine | at most 0.8 V | 0.4618 |  |  | met |
+| sampling_skew | -100 to 100 ps |  |  |  | no value, pending |
+| gain_drift | at most 0.5 % | 0 | 0.1122 | 0.2546 | met |
+| vcma_loop | at least 60 degrees | 68.42 | 71.49 | 66.55 | met |
 | switch_ron_flatness | at most 10 % | 2.989 | 9.909 | 2.918 | met |
-| decision_time | at most 2.5 ns | 1.654 | 2.168 | 1.34 | met |
-| residue_knee | at most 2 mV | 0.1501 | 0.1328 | 0.2804 | met |
-| trim_step | at most 1.1 % | 1.097 | 1.097 | 1.085 | met |
+| decision_time | at most 2.5 ns | 1.654 | 2.164 | 1.341 | met |
+| residue_knee | at most 2 mV | 0.148 | 0.1273 | 0.3165 | met |
+| trim_step | at most 1.1 % | 1.098 | 1.095 | 1.088 | met |
 | backend_track | at most 1.56 mV | 1.934 | 2.078 | 0.7085 | missed, pending |
-| trim_range | at least 8 % | 8.138 | 8.127 | 8.046 | met |
-| amplifier_gain_drift | at most 0.5 % | 0.02538 to 0.3442 | 0.1038 to 0.3305 | 0.06511 to 0.4075 | met |
-| amplifier_offset | -5 to 5 mV | -4.013 to 3.421 |  |  | met (3sigma of 10 samples) |
+| trim_range | at least 8 % | 8.145 | 8.117 | 8.067 | met |
+| amplifier_gain_drift | at most 0.5 % | 0.02367 to 0.323 | 0.1558 to 0.3745 | 0.09241 to 0.4573 | met |
+| amplifier_offset | -5 to 5 mV | -3.886 to 3.808 |  |  | met (3sigma of 10 samples) |
 | vcma_charge | at most 0.2 pC | 0.135 | 0.1363 | 0.1341 | met |
 | array_float | at most 1 ns | 0.8826 | 1.137 | 0.7468 | missed, pending |
 | break_before_make | at least 0 ns | 0.03474 | 0.04423 | 0.01297 | met |
-| dither_step_error | at most 0.2 % | 0.2073 to 0.7242 |  |  | missed, pending |
+| dither_step_error | at most 0.2 % | 0.3767 to 0.7264 |  |  | missed, pending |
 | threshold_common_mode | at most 5 mV | 2 | 2 | 1 | met |
 
-Run: `.ci/run` on a clean clone of commit 6b53625 with an empty HOME, 2026-12-21, signoff 1.6c (`signoff run` on `signoff/residue_amplifier.toml` and `signoff/stage.toml`, schematic netlists, no layout extracted). Both ended `SIGNOFF OPEN`, and the run took 2590 s of wall time on 8 cores, 2393 s of it in the stage's spec check and 164 s in its fault check. The stretch rows are printed by signoff and gate nothing. The noise figures are at 85 C at each process and supply. The rows of the model, the estimator and the flow are not built yet, and the drawn core and the model, layout and logic faults are listed in `signoff/pending` with the open design items.
+Run: `.ci/run` on a clean clone of commit 9ebfa85 with an empty HOME, 2026-12-21, signoff 1.6c (`signoff run` on `signoff/residue_amplifier.toml` and `signoff/stage.toml`, the residue amplifier extracted from its layout, the other cells on their schematics). The amplifier's configuration ended `SIGNOFF PASS` and the stage's `SIGNOFF OPEN`, and the run took 4627 s of wall time on 8 cores, 4258 s of it in the stage's spec check and 186 s in its fault check, against an aim of 30 minutes. The aperture bench reached signoff's 30-minute limit at every corner, so `sampling_skew` has no figure in this run. The stretch rows are printed by signoff and gate nothing. The noise figures are at 85 C at each process and supply. The rows of the model, the estimator and the flow are not built yet, and they, the model and logic faults and the open design items are listed in `signoff/pending`.
 
 ## Drawn core
 
