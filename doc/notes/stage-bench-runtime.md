@@ -42,3 +42,7 @@ The table scales the CPU seconds of the last signoff run by what each change rem
 On 8 cores the sum alone needs about 2030 s, against the aim of 1200 s. The aperture's bisection of three comparators costs about 2800 s more than a bisection of comparator 4 alone would. Its six waves run one after another, about 830 s at the slowest corner.
 
 The sampler's 50 ps ceiling was tried at 200 ps and 1 ns. The flatness at tt moved from 2.989% to 2.936% and 3.136%, against a figure of 9.9% at ss_cold under a limit of 10%, so the ceiling stays.
+
+## In CI with the extracted core
+
+The CI run of commit 9ebfa85, the first with the residue amplifier extracted in every stage bench, took 4258 s in the stage's spec check against the 2030 s estimated above for the schematic. The aperture bench did not finish any corner within signoff's 30 minutes, because its six waves of decks wait for slots that the steps and stress decks and signoff's own runs hold, and function_steps and stress spent up to 1367 s and 1088 s a corner for the same reason. The DC benches took 748 s (amplifier_dc) and 300 s (amplifier_gain) a run at most on the extracted core. Fewer, longer decks for the aperture, or its bisection of comparator 4 alone with the outer comparators in a bench of their own, is the next step.
