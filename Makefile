@@ -36,13 +36,19 @@ build/dither_generator.vvp: rtl/dither_generator.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-layout: build/residue_amplifier.gds
+layout: build/residue_amplifier.gds build/residue_amplifier_merged.spice
 
 # magic keeps going after a script error, so an empty or missing stream is the only sign of one
 build/residue_amplifier.gds: layout/residue_amplifier.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/residue_amplifier.tcl < /dev/null
 	@test -s $@ || { echo "magic wrote no layout"; exit 1; }
+
+# the netlist that the benches simulate: signoff's extraction of the drawn core (capacitance only), with the
+# parallel fingers of each transistor merged into one device as the schematic writes it
+build/residue_amplifier_merged.spice: build/residue_amplifier.gds build/residue_amplifier.spice layout/merge_fingers.py
+	signoff extract layout/extract.toml residue_amplifier
+	python3 layout/merge_fingers.py build/extracted/residue_amplifier.spice $@
 
 stage: netlists rtl layout
 	signoff sim signoff/stage.toml function_steps --corner tt

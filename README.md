@@ -88,7 +88,7 @@ Run: `.ci/run` on a clean clone of commit 9ebfa85 with an empty HOME, 2026-12-21
 
 ## Drawn core
 
-The residue amplifier with its bias is drawn by `layout/residue_amplifier.tcl` from the kit's device generators: the input pair as a cross-coupled quad over its own deep n-well, the load, degeneration and trim rows interdigitated with a dummy at each end, each device in its own guard ring, and the nets in metal channels between the shelves. It measures 355 x 556 um (197,468 um^2) and carries 5,068 fF of extracted wiring. In the CI run of commit 9ebfa85, `signoff run signoff/residue_amplifier.toml` passed DRC in KLayout and Magic, matched 403 devices and 11 ports in LVS, held the replica loop at 86.3 to 86.8 degrees on the extraction, caught the planted latch-up slip in the bleeds, and ended `SIGNOFF PASS`. Every stage bench simulates the extracted core. The picture below is written by `layout/plot.py` from the GDS that `make layout` writes.
+The residue amplifier with its bias is drawn by `layout/residue_amplifier.tcl` from the kit's device generators: the input pair as a cross-coupled quad over its own deep n-well, the load, degeneration and trim rows interdigitated with a dummy at each end, each device in its own guard ring, and the nets in metal channels between the shelves. It measures 355 x 556 um (197,468 um^2) and carries 5,068 fF of extracted wiring. In the CI run of commit 9ebfa85, `signoff run signoff/residue_amplifier.toml` passed DRC in KLayout and Magic, matched 403 devices and 11 ports in LVS, held the replica loop at 86.3 to 86.8 degrees on the extraction, caught the planted latch-up slip in the bleeds, and ended `SIGNOFF PASS`. Every stage bench simulates the extracted core, with each group of equal parallel fingers merged into one instance by `layout/merge_fingers.py` (`m` and `mult`, which keep the kit's currents and mismatch of the separate fingers), and signoff checks that netlist against the schematic and against Magic's capacitance. The picture below is written by `layout/plot.py` from the GDS that `make layout` writes.
 
 ![Residue amplifier layout](doc/residue_amplifier_layout.png)
 
@@ -100,7 +100,7 @@ The project needs, on the machine: ngspice 45 with its XSPICE code models and d_
 |---|---|
 | `make` | installs the Python packages, writes the cell netlists and the logic, and runs the whole stage at the typical corner, printing its figures |
 | `make test` | the same set-up, the layout, the unit tests, then `signoff run` on every configuration in `signoff/` |
-| `make layout` | draws and wires the residue amplifier's core with Magic into `build/`, which the stage's benches simulate once extracted |
+| `make layout` | draws and wires the residue amplifier's core with Magic into `build/`, extracts it through `signoff extract` and merges its parallel fingers into the netlist that the stage's benches simulate |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, written to `doc/crossings.md` |
 
 The Python packages are installed into a virtual environment under `build/venv`, which the Makefile puts first on PATH for the benches. `.ci/run` installs the Debian packages it needs where they are missing (make, rsync, Icarus Verilog, xschem, Python 3 with venv and pip), calls `make test` from a clean tree and prints `signoff/pending`.
@@ -116,7 +116,7 @@ The Python packages are installed into a virtual environment under `build/venv`,
 | `measure/` | the measurements that the benches print, and the command benches |
 | `model/` | the bit-exact form of the dither generator |
 | `signoff/` | `stage.toml` and `residue_amplifier.toml`, their locked limits and `pending` |
-| `layout/` | the Magic script of the residue amplifier's core and its picture |
+| `layout/` | the Magic script of the residue amplifier's core, its picture, and the merge of its extracted fingers |
 | `crossings/` | the configuration of the crossing runs |
 | `tests/` | unit tests, inputs written here (`cases/`) and planted faults (`faults/`) |
 | `doc/` | the design review table, the error budgets, the notes on design failures, `results.py`, which writes the table of results, and `crossings.py`, which writes the record of the crossing runs |

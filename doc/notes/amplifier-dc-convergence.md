@@ -33,3 +33,7 @@ The drift at -20 C and 1.71 V was the same at reltol 1e-5 for both sweeps (0.200
 On the extracted core the sweeps still fall back to true gmin stepping at nearly every point, as they do on the schematic, but a point costs about 10 s of one core instead of 1.4 s, because the extraction keeps every finger as its own device (403 against about 100). The amplifier_dc bench took 25 to 28 minutes at tt against 4 minutes on the schematic. Raising itl2 to 300 made six points slower (47 s against 24 s), and leaving out the wiring capacitance saved only a fifth.
 
 With source stepping at every point (above), an amplifier_dc run on the extracted core took 5.3 minutes at tt and an amplifier_gain run at 85 C and 1.71 V 3.1 minutes (`signoff sim`, one run each), with gain 4.214, knee error 0.148 mV, largest trim step 1.098% and trim range 8.145% at tt. Why plain Newton fails at every point has not been found. In three-point sweeps on the schematic at tt, 100 Mohm bleeds on the loop-break switches' sense nodes, ideal trim drivers, ideal input sources and removing the backend load each still left every point to gmin stepping.
+
+## On the extracted core
+
+The extracted core's 395 fingers made every point slower still: an amplifier_dc run took 357 s at tt alone, and up to 748 s in CI beside the other benches. With the fingers merged into one instance a device (notes, "Residue amplifier: the extracted core simulated finger by finger") the run takes 96 s at tt alone, with the same figures. Every point still starts with source stepping, and the cause of the failed Newton steps is not found.
