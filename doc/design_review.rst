@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases by hand and in small numpy experiments, without circuit simulation, and reported only faults that they could show. A second reading of the plan against the specification added rows 14 to 17. Rows 18 to 20 were found by the first whole-stage runs. Rows 21 to 25 come from a separate review pass made here, with no part in the design, of the changes to the architecture (the VCMA driver, the bootstrapped top-plate reset, the preamplifier ahead of the comparator latch and the delayed array clocks). It worked the cases by hand and with short simulations of the schematic netlists, not with whole-stage runs. Rows 26 to 40 come from a review of the landed stage, which read the netlists, benches and measurements, ran a clean-clone CI and the crossings, and read the waveforms of ``function_steps`` at tt, and from the work that fixed its findings. Rows 41 to 45 come from a separate review pass made here, with no part in the design, of the changes in rows 26 to 40, which worked the cases by hand and with short simulations of the schematic netlists. Rows 46 to 50 were found while drawing and extracting the amplifier's core and while shortening and refining the benches. Each row gives the failing case, its severity, the fix that the design carries, and the specification row or run that shows it closed. A row marked pending is listed in ``signoff/pending`` until the part that covers it is built.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases by hand and in small numpy experiments, without circuit simulation, and reported only faults that they could show. A second reading of the plan against the specification added rows 14 to 17. Rows 18 to 20 were found by the first whole-stage runs. Rows 21 to 25 come from a separate review pass made here, with no part in the design, of the changes to the architecture (the VCMA driver, the bootstrapped top-plate reset, the preamplifier ahead of the comparator latch and the delayed array clocks). It worked the cases by hand and with short simulations of the schematic netlists, not with whole-stage runs. Rows 26 to 40 come from a review of the landed stage, which read the netlists, benches and measurements, ran a clean-clone CI and the crossings, and read the waveforms of ``function_steps`` at tt, and from the work that fixed its findings. Rows 41 to 45 come from a separate review pass made here, with no part in the design, of the changes in rows 26 to 40, which worked the cases by hand and with short simulations of the schematic netlists. Rows 46 to 50 were found while drawing and extracting the amplifier's core and while shortening and refining the benches. Row 51 was found by the stage benches on the extracted core. Rows 52 to 54 come from a separate review pass made here, with no part in the design, of a strobe buffer ahead of the comparators (since taken out) and of the merged extraction, which read the changes, ran short simulations of a reduced deck and replayed the aperture bench's records. Each row gives the failing case, its severity, the fix that the design carries, and the specification row or run that shows it closed. A row marked pending is listed in ``signoff/pending`` until the part that covers it is built.
 
 .. list-table::
    :header-rows: 1
@@ -250,7 +250,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 48
      - Found when the aperture bench first bisected comparators 1 and 6 as well as the inner one. The outer comparators sample 113 to 125 ps before the array at tt and ss_cold against 100 ps.
      - serious
-     - Open. An earlier array edge was tried and moved a comparator's own instant out of the search (notes, "Outer comparators sampled early against the array"). Listed in ``signoff/pending``.
+     - Open after three attempts (notes, "Outer comparators sampled early against the array"). An earlier array edge (2 x 2 um delay MIMs) gave -102.0, -76.4 and -117.2 ps at tt, ss_cold and ff_hot, because the comparators' instants follow the array's edge through the kick at the shared input pins, and raised the overstress at ff_hot to 1.986 V. A strobe buffer gave -80.8 and -74.6 ps at tt and ss_cold but overstressed its first gate and the CKC pin (row 52). Listed in ``signoff/pending``.
      - ``sampling_skew``
    * - 49
      - Found on the extracted core. Every DC sweep point fails plain Newton and gmin stepping, and with 403 finger devices an amplifier_dc run took 25 to 28 minutes at tt.
@@ -262,3 +262,23 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - minor
      - The 100 ps ceiling stays and the comments say what the sources do; the strobe is high for 5 ns and the search spans +-64 mV, each checked for identical thresholds (notes, "Comparator testbenches: run time").
      - ``threshold_1`` to ``threshold_6``
+   * - 51
+     - Found when every stage bench simulated the extracted core. Magic writes the core's 46 devices as 395 fingers, an amplifier_dc run took 357 s at tt alone against 96 s on the schematic, and the aperture bench ran past signoff's 30 minutes at every corner in CI.
+     - minor
+     - ``make layout`` merges each group of equal parallel fingers into one instance with ``m`` and ``mult`` (the kit draws mismatch by ``mult``), and both sign-off configurations name that netlist as the extracted one. Written with ``nf`` instead, the kit's models give another current (4.7% more in a 30-finger 4.5/0.15 nfet at ss and -20 C), so that form is not used (notes, "Residue amplifier: the extracted core simulated finger by finger").
+     - ``settling`` at ss_cold 1.52476 mV against 1.52477 mV finger by finger; LVS and extraction of the merged netlist in ``signoff/residue_amplifier.toml``
+   * - 52
+     - Found by the review of a strobe buffer (an inv_2 and an inv_4 between CKC and the six comparators) tried for the outer comparators' skew. At ff_hot the inv_2's output peaked at 2.003 V and the CKC pin, now loaded by one gate, at 1.992 V against 1.98 V. The buffer also carried no route load (50 fF would double its delay) and moved the decision out of the comparator bench's reach.
+     - serious
+     - The buffer is not in the design (row 48).
+     - ``overstress``, ``sampling_skew``
+   * - 53
+     - Found by the same review. With the buffer the aperture bench stopped at ff_hot: comparator 1's rising instant and comparator 6's falling one lay before the search's start (-120 ps at the source), although their other directions read 134 to 135 ps at the pins. The outer comparators' two directions lie 116 to 166 ps apart at tt and ss_cold, a threshold error of 3 to 4 mV while the input moves.
+     - serious
+     - The search spans -260 to 380 ps at the source, still in six halvings to a 10 ps bracket.
+     - ``sampling_skew`` at ff_hot
+   * - 54
+     - Found by the same review. The aperture bench's calibration, now run beside the waves, and the array delays read after them had no unit test.
+     - minor
+     - Tests of a known line from four static conversions, a lost conversion, and the array delays read in both orders of the decks.
+     - ``tests/test_aperture.py``

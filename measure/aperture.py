@@ -1,6 +1,7 @@
 """Sampling skew: the comparators' effective sampling instant against the array's, with the input moving."""
 
 import os
+import threading
 
 import numpy as np
 
@@ -21,10 +22,12 @@ ARRAY_COMPARATOR = 4
 ARRAY_CODES = (3, 4)
 
 # each comparator's instant is bisected over 640 ps of the source's crossing delay in six halvings, to a
-# 10 ps bracket; the stage's pins cross about 0.1 ns after the source, through 100 ohm into the arrays
-SEARCH = (-120e-12, 520e-12)
+# 10 ps bracket; the stage's pins cross about 0.1 ns after the source, through 100 ohm into the arrays.
+# the outer comparators' rising and falling instants lie up to 170 ps apart, and at ff_hot the early one
+# comes before the edge, so the search reaches further before the edge than after it
+SEARCH = (-260e-12, 380e-12)
 HALVINGS = 6
-RAMPS_PER_DECK = 3
+RAMPS_PER_DECK = 2
 PIN_LAG = (0.0, 300e-12)
 
 # a 47 ps step ceiling: with 50 ps the quiet stretches walk onto the 25 ps grid of the clock edges, and
@@ -154,7 +157,7 @@ def instant(bracket):
 
 def ramp_results(record, plan, lines, vdd):
     """(comparator, direction, source and pin crossing delays, crossed first, array's sampling delay or None)
-    for each ramp."""
+    for each ramp; the array's delay needs the calibration's lines, and is None without them."""
     table = after_lead_in(conversion_table(record, vdd))
     ramps = plan[1:]
     if len(table["vin"]) != len(ramps):
@@ -172,7 +175,7 @@ def ramp_results(record, plan, lines, vdd):
         if through.size != 1 or not PIN_LAG[0] < through[0] - edge - offset < PIN_LAG[1]:
             raise MeasurementError(f"a ramp through comparator {number} does not cross once, shortly after its source")
         sampled = None
-        if number == ARRAY_COMPARATOR:
+        if number == ARRAY_COMPARATOR and lines is not None:
             held = held_inputs(table, lines, [index])[0]
             hits = crossings(segment_time, segment_vin, held if rising else -held, "rise")
             if hits.size != 1:
@@ -209,31 +212,35 @@ def deck(plan, name):
             + stimulus + CONTROL.format(stop=f"{stop:.1f}", saved=SAVED, name=name))
 
 
+def calibration(record, vdd):
+    """The residue's lines per code from the calibration deck's static conversions."""
+    table = after_lead_in(conversion_table(record, vdd))
+    if len(table["vin"]) != len(CALIBRATION):
+        raise MeasurementError("the calibration deck lost a conversion")
+    return calibration_lines(table, len(table["vin"]))
+
+
 def search(simulate, vdd):
-    """Every comparator's last bracket and the array's sampling delays; simulate(wave, plans) returns one
-    record for each plan, and the calibration deck runs beside the first wave."""
+    """Every comparator's last bracket, and each ramp deck's plan and record; simulate(wave, plans) returns
+    one record for each plan."""
     brackets = searches()
-    sampled = []
-    lines = None
+    decks = []
     for wave in range(HALVINGS):
         plans = wave_plans(brackets)
-        if lines is None:
-            plans = [calibration_plan()] + plans
         records = simulate(wave, plans)
         if len(records) != len(plans):
             raise MeasurementError(f"{len(records)} records for {len(plans)} decks")
-        if lines is None:
-            table = after_lead_in(conversion_table(records[0], vdd))
-            if len(table["vin"]) != len(CALIBRATION):
-                raise MeasurementError("the calibration deck lost a conversion")
-            lines = calibration_lines(table, len(table["vin"]))
-            plans, records = plans[1:], records[1:]
         for plan, record in zip(plans, records):
-            for number, kind, planned, crossed, crossed_first, delay in ramp_results(record, plan, lines, vdd):
+            for number, kind, planned, crossed, crossed_first, _ in ramp_results(record, plan, None, vdd):
                 brackets[number, kind] = narrow(brackets[number, kind], planned, crossed, crossed_first)
-                if delay is not None:
-                    sampled.append(delay)
-    return brackets, sampled
+            decks.append((plan, record))
+    return brackets, decks
+
+
+def array_delays(decks, lines, vdd):
+    """The array's sampling delay on every ramp through the array's comparator."""
+    return [delay for plan, record in decks
+            for *_, delay in ramp_results(record, plan, lines, vdd) if delay is not None]
 
 
 def report():
@@ -244,7 +251,25 @@ def report():
         folder = spice.run_many([(deck(plan, name), name) for plan, name in zip(plans, names)])
         return [read_raw(os.path.join(folder, f"{name}.raw")) for name in names]
 
-    brackets, sampled = search(simulate, vdd)
+    # the calibration deck is needed only for the array's instant, so it runs beside all the waves
+    failure = []
+
+    def calibrate():
+        try:
+            spice.run_many([(deck(calibration_plan(), "aperture_calibration"), "aperture_calibration")])
+        except Exception as error:  # raised again below, after the waves
+            failure.append(error)
+
+    beside = threading.Thread(target=calibrate)
+    beside.start()
+    try:
+        brackets, decks = search(simulate, vdd)
+    finally:
+        beside.join()
+    if failure:
+        raise failure[0]
+    record = read_raw(os.path.join(spice.environment("SIGNOFF_DIR"), "aperture_calibration.raw"))
+    sampled = array_delays(decks, calibration(record, vdd), vdd)
     comparators, skews, array, spread = skew(brackets, sampled)
     for number in sorted(COMPARATORS):
         print(f"# comparator {number}: rising {1e12 * instant(brackets[number, 'rise']):.1f} ps, "

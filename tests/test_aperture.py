@@ -3,6 +3,7 @@ import pytest
 
 from measure.aperture import (COMPARATORS, HALVINGS, SEARCH, early, instant, narrow, searches, skew, wave_plans,
                               waveform, worst)
+from measure import aperture
 from measure.records import MeasurementError
 
 
@@ -90,3 +91,35 @@ def test_waveform_crosses_threshold_at_its_offset():
     assert offset == pytest.approx(0.5 * (SEARCH[0] + SEARCH[1]))
     assert np.interp(edge + offset, times, levels) == pytest.approx(threshold)
     assert np.interp(edge + offset + 1e-9, times, levels) == pytest.approx(threshold + direction * 0.05)
+
+
+def calibration_table(vin, codes, residues):
+    return {"time": np.arange(len(vin)) * 50e-9, "sample": np.arange(len(vin)) * 50e-9 + 25e-9,
+            "vin": np.array(vin), "code": np.array(codes), "signs": np.ones((len(vin), 3)),
+            "span": np.full(len(vin), 0.8), "residue": np.array(residues)}
+
+
+def test_calibration_gives_each_code_its_line(monkeypatch):
+    # lead-in, then two static levels in code 3 and two in code 4, each residue 4.1 times the input plus an offset
+    vin = [0.0, 0.04, 0.09, 0.11, 0.16]
+    codes = [3, 3, 3, 4, 4]
+    residues = [0.0] + [4.1 * v + (0.02 if c == 3 else -0.3) for v, c in zip(vin[1:], codes[1:])]
+    monkeypatch.setattr(aperture, "conversion_table", lambda record, vdd: calibration_table(vin, codes, residues))
+    lines = aperture.calibration({}, 1.8)
+    assert lines[3] == pytest.approx((4.1, 0.02))
+    assert lines[4] == pytest.approx((4.1, -0.3))
+
+
+def test_calibration_with_a_lost_conversion_fails(monkeypatch):
+    table = calibration_table([0.0, 0.04, 0.09, 0.11], [3, 3, 3, 4], [0.0, 0.18, 0.39, 0.15])
+    monkeypatch.setattr(aperture, "conversion_table", lambda record, vdd: table)
+    with pytest.raises(MeasurementError, match="lost a conversion"):
+        aperture.calibration({}, 1.8)
+
+
+def test_array_delays_keep_only_the_array_comparators_ramps(monkeypatch):
+    results = {"a": [(1, "rise", 0.0, 1e-10, True, None), (4, "rise", 0.0, 1e-10, True, 2.1e-10)],
+               "b": [(4, "fall", 0.0, 1e-10, False, 2.3e-10), (6, "fall", 0.0, 1e-10, False, None)]}
+    monkeypatch.setattr(aperture, "ramp_results", lambda record, plan, lines, vdd: results[record])
+    assert aperture.array_delays([(None, "a"), (None, "b")], {}, 1.8) == [2.1e-10, 2.3e-10]
+    assert aperture.array_delays([(None, "b"), (None, "a")], {}, 1.8) == [2.3e-10, 2.1e-10]

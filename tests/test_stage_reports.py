@@ -65,8 +65,15 @@ def aperture_stage(array_delay, comparator_delays, lose_conversion=False):
     return simulate
 
 
+def bisected(simulate):
+    """The brackets, and the array's delays read through a calibration deck run apart from the waves."""
+    brackets, decks = aperture.search(simulate, VDD)
+    lines = aperture.calibration(simulate(0, [aperture.calibration_plan()])[0], VDD)
+    return brackets, aperture.array_delays(decks, lines, VDD)
+
+
 def test_aperture_skew_known_with_its_sign():
-    brackets, sampled = aperture.search(aperture_stage(100e-12, (230e-12,) * 6), VDD)
+    brackets, sampled = bisected(aperture_stage(100e-12, (230e-12,) * 6))
     comparators, skews, array, spread = aperture.skew(brackets, sampled)
     # the record's clock crosses half the supply 2.5 ps before the edge, between its 5 ps points
     assert array == pytest.approx(100e-12, abs=5e-12)
@@ -78,11 +85,11 @@ def test_aperture_skew_known_with_its_sign():
 
 def test_aperture_worst_skew_is_the_farthest_comparator_in_either_order():
     early_first = (150e-12, 0, 0, 180e-12, 0, 260e-12)
-    brackets, sampled = aperture.search(aperture_stage(200e-12, early_first), VDD)
+    brackets, sampled = bisected(aperture_stage(200e-12, early_first))
     skews = aperture.skew(brackets, sampled)[1]
     assert aperture.worst(skews) == pytest.approx(60e-12, abs=6e-12)
     late_first = (90e-12, 0, 0, 180e-12, 0, 260e-12)
-    brackets, sampled = aperture.search(aperture_stage(200e-12, late_first), VDD)
+    brackets, sampled = bisected(aperture_stage(200e-12, late_first))
     skews = aperture.skew(brackets, sampled)[1]
     assert aperture.worst(skews) == pytest.approx(-110e-12, abs=6e-12)
 

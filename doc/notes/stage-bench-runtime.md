@@ -46,3 +46,9 @@ The sampler's 50 ps ceiling was tried at 200 ps and 1 ns. The flatness at tt mov
 ## In CI with the extracted core
 
 The CI run of commit 9ebfa85, the first with the residue amplifier extracted in every stage bench, took 4258 s in the stage's spec check against the 2030 s estimated above for the schematic. The aperture bench did not finish any corner within signoff's 30 minutes, because its six waves of decks wait for slots that the steps and stress decks and signoff's own runs hold, and function_steps and stress spent up to 1367 s and 1088 s a corner for the same reason. The DC benches took 748 s (amplifier_dc) and 300 s (amplifier_gain) a run at most on the extracted core. Fewer, longer decks for the aperture, or its bisection of comparator 4 alone with the outer comparators in a bench of their own, is the next step.
+
+## Merged extraction and the aperture's waves
+
+The stage benches now simulate the amplifier's extraction with its parallel fingers merged, which gives the same figures (notes, "Residue amplifier: the extracted core simulated finger by finger"). An aperture deck of a lead-in and three ramps still took 212 to 270 s at tt, about what it took on the schematic, because the time step is held by the 47 ps ceiling and the clock and logic edges (4619 points over 208 ns). A 200 ps ceiling with forced steps of 20 ps around each sampling edge cut the points by only 26%, and was not kept.
+
+The calibration deck, needed only for the array's instant, now runs beside all six waves instead of in the first one, where it was the longest deck and held the wave back. Each deck carries a lead-in and two ramps instead of three, so a wave waits for shorter decks. With the three corners side by side and a stress run beside them on 8 cores, the bench took about 27 to 30 minutes a corner, so its time-out is 50 minutes.
