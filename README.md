@@ -46,7 +46,7 @@ The table below is written by `python3 doc/results.py build/signoff/stage` from 
 | residue_range | at most 0.8 V | 0.6469 | 0.6535 | 0.6333 | met |
 | overstress | at most 1.98 V | 1.953 | 1.951 | 1.973 | met |
 | output_cm_loop | at least 60 degrees | 86.41 | 86.77 | 86.29 | met |
-| bias_startup | at most 5 us | 0.5814 | 0.8173 | 0.3907 | met |
+| bias_startup | at most 5 us | 0.5888 | 0.8217 | 0.3994 | met |
 | sndr | at least 56 dB |  |  |  | not built, pending |
 | sndr_mismatch | at least 56 dB |  |  |  | not built, pending |
 | residue_range_mismatch | at most 0.8 V |  |  |  | not built, pending |
@@ -67,7 +67,7 @@ The table below is written by `python3 doc/results.py build/signoff/stage` from 
 | dither_polarity | at most 0 | 0 | 0 | 0 | met |
 | dither_weights | at most 0 | 0 | 0 | 0 | met |
 | residue_range_sine | at most 0.8 V | 0.4618 |  |  | met |
-| sampling_skew | -100 to 100 ps |  |  |  | no value, pending |
+| sampling_skew | -100 to 100 ps | -120.6 | -129.5 | -125.1 | missed, pending |
 | gain_drift | at most 0.5 % | 0 | 0.1122 | 0.2546 | met |
 | vcma_loop | at least 60 degrees | 68.42 | 71.49 | 66.55 | met |
 | switch_ron_flatness | at most 10 % | 2.989 | 9.909 | 2.918 | met |
@@ -76,19 +76,19 @@ The table below is written by `python3 doc/results.py build/signoff/stage` from 
 | trim_step | at most 1.1 % | 1.098 | 1.095 | 1.088 | met |
 | backend_track | at most 1.56 mV | 1.934 | 2.078 | 0.7085 | missed, pending |
 | trim_range | at least 8 % | 8.145 | 8.117 | 8.067 | met |
-| amplifier_gain_drift | at most 0.5 % | 0.02367 to 0.323 | 0.1558 to 0.3745 | 0.09241 to 0.4573 | met |
-| amplifier_offset | -5 to 5 mV | -3.886 to 3.808 |  |  | met (3sigma of 10 samples) |
+| amplifier_gain_drift | at most 0.5 % | 0.02312 to 0.323 | 0.1558 to 0.3746 | 0.09241 to 0.4573 | met |
+| amplifier_offset | -5 to 5 mV | -3.666 to 2.511 |  |  | met (3sigma of 10 samples) |
 | vcma_charge | at most 0.2 pC | 0.135 | 0.1363 | 0.1341 | met |
 | array_float | at most 1 ns | 0.8826 | 1.137 | 0.7468 | missed, pending |
 | break_before_make | at least 0 ns | 0.03474 | 0.04423 | 0.01297 | met |
 | dither_step_error | at most 0.2 % | 0.3767 to 0.7264 |  |  | missed, pending |
 | threshold_common_mode | at most 5 mV | 2 | 2 | 1 | met |
 
-Run: `.ci/run` on a clean clone of commit 9ebfa85 with an empty HOME, 2026-12-21, signoff 1.6c (`signoff run` on `signoff/residue_amplifier.toml` and `signoff/stage.toml`, the residue amplifier extracted from its layout, the other cells on their schematics). The amplifier's configuration ended `SIGNOFF PASS` and the stage's `SIGNOFF OPEN`, and the run took 4627 s of wall time on 8 cores, 4258 s of it in the stage's spec check and 186 s in its fault check, against an aim of 30 minutes. The aperture bench reached signoff's 30-minute limit at every corner, so `sampling_skew` has no figure in this run. The stretch rows are printed by signoff and gate nothing. The noise figures are at 85 C at each process and supply. The rows of the model, the estimator and the flow are not built yet, and they, the model and logic faults and the open design items are listed in `signoff/pending`.
+Run: `.ci/run` on a clean clone of commit 959ebd2 with an empty HOME, 2026-12-21, signoff 1.6c (`signoff run` on `signoff/residue_amplifier.toml` and `signoff/stage.toml`, the residue amplifier extracted from its layout with its parallel fingers merged, the other cells on their schematics). The amplifier's configuration ended `SIGNOFF PASS` and the stage's `SIGNOFF OPEN`, and the run took 4764 s of wall time on 8 cores, 4391 s of it in the stage's spec check and 254 s in its fault check, against an aim of 30 minutes. The aperture bench's longest corner took 2870 s of its 50-minute time-out. The stretch rows are printed by signoff and gate nothing. The noise figures are at 85 C at each process and supply. The rows of the model, the estimator and the flow are not built yet, and they, the model and logic faults and the open design items are listed in `signoff/pending`.
 
 ## Drawn core
 
-The residue amplifier with its bias is drawn by `layout/residue_amplifier.tcl` from the kit's device generators: the input pair as a cross-coupled quad over its own deep n-well, the load, degeneration and trim rows interdigitated with a dummy at each end, each device in its own guard ring, and the nets in metal channels between the shelves. It measures 355 x 556 um (197,468 um^2) and carries 5,068 fF of extracted wiring. In the CI run of commit 9ebfa85, `signoff run signoff/residue_amplifier.toml` passed DRC in KLayout and Magic, matched 403 devices and 11 ports in LVS, held the replica loop at 86.3 to 86.8 degrees on the extraction, caught the planted latch-up slip in the bleeds, and ended `SIGNOFF PASS`. Every stage bench simulates the extracted core, with each group of equal parallel fingers merged into one instance by `layout/merge_fingers.py` (`m` and `mult`, which keep the kit's currents and mismatch of the separate fingers), and signoff checks that netlist against the schematic and against Magic's capacitance. The picture below is written by `layout/plot.py` from the GDS that `make layout` writes.
+The residue amplifier with its bias is drawn by `layout/residue_amplifier.tcl` from the kit's device generators: the input pair as a cross-coupled quad over its own deep n-well, the load, degeneration and trim rows interdigitated with a dummy at each end, each device in its own guard ring, and the nets in metal channels between the shelves. It measures 355 x 556 um (197,468 um^2) and carries 5,068 fF of extracted wiring. In the CI run of commit 959ebd2, `signoff run signoff/residue_amplifier.toml` passed DRC in KLayout and Magic, matched 403 devices and 11 ports in LVS, held the replica loop at 86.3 to 86.8 degrees on the extraction, caught the planted latch-up slip in the bleeds, and ended `SIGNOFF PASS`. Every stage bench simulates the extracted core, with each group of equal parallel fingers merged into one instance by `layout/merge_fingers.py` (`m` and `mult`, which keep the kit's currents and mismatch of the separate fingers), and signoff checks that netlist against the schematic and against Magic's capacitance. The picture below is written by `layout/plot.py` from the GDS that `make layout` writes.
 
 ![Residue amplifier layout](doc/residue_amplifier_layout.png)
 

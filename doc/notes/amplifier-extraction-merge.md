@@ -23,4 +23,7 @@ Writing a group as n times the width with `nf = n`, as the schematic does, was t
 | settling at ss_cold, run time | 445 s (CI, beside other runs) | about 410 s alone beside four other runs |
 | stability at tt, phase margins (output common mode and VCMA) | 86.41 and 68.42 degrees (CI) | 86.414 and 68.423 degrees |
 
+
+The mismatch runs draw other samples of the same spread: a merged group draws one value for n fingers' area where each finger drew its own. `amplifier_offset` (10 samples, mean minus and plus 3 sigma) read -3.886 to 3.808 mV finger by finger in the CI of 9ebfa85 and -3.666 to 2.511 mV merged in the CI of 959ebd2. `bias_startup`, a transient from zero, moved from 0.581, 0.817 and 0.391 us to 0.589, 0.822 and 0.399 us at tt, ss_cold and ff_hot. The cause of that shift of 1 to 2% was not traced.
+
 All runs in the merged column used `m` and `mult` and ran here on a machine shared with other runs. `signoff run signoff/residue_amplifier.toml` on the merged netlist passed LVS, extraction, spec, the planted fault and the lock.

@@ -48,4 +48,4 @@ The outer comparators' two directions lie 116 to 166 ps apart at tt and ss_cold 
 
 The array moved 58 ps earlier at tt and 93 ps at ss_cold, but the comparators' instants moved with it, by 35 to 45 ps at tt and 30 to 45 ps at ss_cold, although nothing in their own clocking changed. The comparators' inputs share the input pins with the arrays, and the arrays' sampling switches kick those pins as they open, so the instant at which a comparator's decision flips follows the array's edge. The worst skew stays near -100 ps at tt and worsens to -117 ps at ff_hot, and the smaller MIMs also raised the overstress at ff_hot to 1.986 V (the sampler's xtrkl buffer on a faster CKS edge). The 3 x 3 um MIMs stay.
 
-Three attempts are recorded. Moving the array's edge does not centre the comparators, because their instants follow it, and a strobe delay that does centre them needs edge control that keeps the pin and its first gate within 1.98 V and a comparator bench that includes it. The row stays listed in `signoff/pending`; its figures at the three corners for the design as drawn are those of the CI run.
+Three attempts are recorded. Moving the array's edge does not centre the comparators, because their instants follow it, and a strobe delay that does centre them needs edge control that keeps the pin and its first gate within 1.98 V and a comparator bench that includes it. The row stays listed in `signoff/pending`. For the design as drawn, the CI run of commit 959ebd2 read -120.6, -129.5 and -125.1 ps at tt, ss_cold and ff_hot.
