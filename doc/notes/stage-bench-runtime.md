@@ -54,3 +54,5 @@ The stage benches now simulate the amplifier's extraction with its parallel fing
 The calibration deck, needed only for the array's instant, now runs beside all six waves instead of in the first one, where it was the longest deck and held the wave back. Each deck carries a lead-in and two ramps instead of three, so a wave waits for shorter decks. With the three corners side by side and a stress run beside them on 8 cores, the bench took about 27 to 30 minutes a corner, so its time-out was set to 50 minutes. In the CI run of commit 959ebd2 its longest corner took 2870 s, so it is now 60 minutes, and the other command benches (function_steps, function_sine, gain_trim and stress), whose decks also wait for free cores, have 45 minutes against signoff's 30.
 
 In the CI run of commit 959ebd2 the stage's spec check took 4391 s, against 4258 s in that of 9ebfa85. The amplifier benches ran 3 to 4 times faster (amplifier_dc at most 281 s a run against 748 s, amplifier_gain 129 s against 300 s), but the aperture bench, which timed out before, now bisected to the end at every corner, in 7963 s of run time and up to 2870 s for one corner. The thresholds bench took 7129 s over its 93 runs and dither_steps 4725 s over its 10 samples, both unchanged in their decks. With 8 of signoff's runs and up to 8 command decks at once, the machine's load stood near 13 for most of the run.
+
+The CI run of commit 0ec2ac5, with those time-outs, took 5437 s (spec check 4967 s) and ended `SIGNOFF OPEN`. One corner of function_steps took 1882 s and one of the aperture 3042 s, so both ran past signoff's default 30 minutes on this loaded machine.
