@@ -1,7 +1,7 @@
 # Crossing runs
 
 Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI,
-by `make crossings` (commit a25d88a, 2026-12-21, schematic netlists). This file is written by
+by `make crossings` (commit 277da90, 2026-12-21, merged extraction of the residue amplifier, schematic netlists of the other cells). This file is written by
 `doc/crossings.py` from signoff's figures and verdicts of that run, and a missed row is listed as it
 came. The typical corner is repeated for reference.
 
@@ -22,12 +22,12 @@ came. The typical corner is repeated for reference.
 | threshold_4 | -45 to 45 mV | -0.5 | -0.5 | -0.5 | -0.5 | -0.5 | met on the schematic |
 | threshold_5 | -45 to 45 mV | -1.5 | -2.5 | -1.5 | -1.5 | -1.5 | met on the schematic |
 | threshold_6 | -45 to 45 mV | -3.5 | -3.5 | -3.5 | -3.5 | -2.5 | met on the schematic |
-| decision_time | at most 2.5 ns | 1.654 | 1.863 | 1.647 | 1.383 | 1.514 | met on the schematic |
-| residue_knee | at most 2 mV | 0.1501 | 0.828 | 0.1418 | 0.03367 | 0.1113 | met on the schematic |
-| trim_step | at most 1.1 % | 1.097 | 1.067 | 1.088 | 1.095 | 1.096 | met on the schematic |
-| output_cm_loop | at least 60 degrees | 88.28 | 88.88 | 88.73 | 88.41 | 87.82 | met on the schematic |
-| vcma_loop | at least 60 degrees | 67.63 | 65.35 | 70.42 | 68.73 | 70.94 | met on the schematic |
-| bias_startup | at most 5 us | 0.5289 | 0.4768 | 0.6832 | 0.46 | 0.5223 | met on the schematic |
+| decision_time | at most 2.5 ns | 1.654 | 1.863 | 1.647 | 1.383 | 1.513 | met on the schematic |
+| residue_knee | at most 2 mV | 0.148 | 0.8156 | 0.1123 | 0.03169 | 0.1242 | met on the schematic |
+| trim_step | at most 1.1 % | 1.098 | 1.068 | 1.092 | 1.098 | 1.098 | met on the schematic |
+| output_cm_loop | at least 60 degrees | 86.41 | 87.16 | 87.04 | 86.7 | 85.37 | met on the schematic |
+| vcma_loop | at least 60 degrees | 68.42 | 66.81 | 70.22 | 68.47 | 70.89 | met on the schematic |
+| bias_startup | at most 5 us | 0.5888 | 0.5195 | 0.7563 | 0.507 | 0.5763 | met on the schematic |
 | backend_track | at most 1.56 mV | 1.934 | 2.611 | 0.9869 | 1.874 | 0.5922 | missed on the schematic |
 | vcma_charge | at most 0.2 pC | 0.135 | 0.1425 | 0.1284 | 0.1258 | 0.13 | met on the schematic |
 | array_float | at most 1 ns | 0.8826 | 1.083 | 0.8479 | 0.7361 | 0.7495 | missed on the schematic |
