@@ -45,7 +45,7 @@ build/residue_amplifier.gds: layout/residue_amplifier.tcl
 	@test -s $@ || { echo "magic wrote no layout"; exit 1; }
 
 # the netlist that the benches simulate: signoff's extraction of the drawn core (capacitance only), with the
-# parallel fingers of each transistor merged into one device as the schematic writes it
+# equal parallel fingers of each transistor merged into one instance with m and mult
 build/residue_amplifier_merged.spice: build/residue_amplifier.gds build/residue_amplifier.spice layout/merge_fingers.py
 	signoff extract layout/extract.toml residue_amplifier
 	python3 layout/merge_fingers.py build/extracted/residue_amplifier.spice $@

@@ -4,7 +4,8 @@ Magic writes every finger of a drawn transistor as its own instance. With capaci
 extraction the fingers of one device share all four nets, so n equal fingers are one finger's
 instance multiplied by m = n, with mult = n so that the kit's models draw its mismatch for n
 fingers' area. Written instead as n times the width with nf = n, the kit's short-channel models
-give another current (23% more in a 30-finger 4.5/0.15 nfet at ss and -20 C than its fingers),
+give another current (4.7% more in a 30-finger 4.5/0.15 nfet at ss and -20 C than its fingers,
+under the HSPICE compatibility mode that signoff sets),
 so the fingers are not turned into nf. Drain and source are put in a fixed order first (their
 areas and perimeters go with them), and each finger of the group gets the mean area and
 perimeter, which keeps their sums. Fingers of unequal width or length stay apart. Every other
@@ -14,7 +15,6 @@ line is copied.
 """
 import re
 import sys
-from collections import OrderedDict
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 GEOMETRY = ("ad", "pd", "as", "ps", "w", "l")
@@ -39,7 +39,7 @@ def parse_mos(line):
 
 def merge(lines):
     """The netlist's lines with equal parallel fingers merged, and (fingers read, devices written)."""
-    out, groups, fingers = [], OrderedDict(), 0
+    out, groups, fingers = [], {}, 0
     for line in lines:
         parsed = parse_mos(line)
         if parsed is None:
@@ -64,7 +64,7 @@ def merge(lines):
             model, d, g, s, b, w, l = item
             group = groups[item]
             n = group["n"]
-            mean = {item: group[item] / n for item in ("ad", "pd", "as", "ps")}
+            mean = {key: group[key] / n for key in ("ad", "pd", "as", "ps")}
             text.append(f"{group['name']} {d} {g} {s} {b} {model} ad={mean['ad']:.6g} pd={mean['pd']:.6g} "
                         f"as={mean['as']:.6g} ps={mean['ps']:.6g} w={w:.6g} l={l:.6g} m={n} mult={n}\n")
         else:
