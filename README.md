@@ -20,7 +20,7 @@ astute-residue-stage is a SKY130 hard macro: the first stage of a 10-bit, 20 MS/
 | CKT, CKS, CKC | in | 1.8 V logic | top-plate sample, bottom-plate track, comparator strobe |
 | DITH[2:0] | in | 1.8 V logic | dither bits for the next hold phase (r_i = +1 when DITH[i] is high, v = x - s) |
 | TRIM[3:0] | in | 1.8 V logic, static | gain trim code, gain rising with the code |
-| D[5:0] | out | 1.8 V logic | thermometer code, valid by +2.5 ns |
+| D[5:0] | out | 1.8 V logic | thermometer code; the comparators decide (UP or DN) within 2.5 ns of CKC rising for at least 1 mV of overdrive (row `decision_time`), later nearer a threshold |
 | VRESP, VRESN | out | +-0.8 V differential | residue into the backend's sampling switch and capacitor |
 
 The thresholds move by at most 2 mV over the input common-mode range (row `threshold_common_mode`). The power figure is the net power into VDD, VREFP, VREFN and VCM over the counted conversions of the near-Nyquist sine, so the current that VREFN returns to its source counts as negative power.
