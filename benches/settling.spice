@@ -1,9 +1,4 @@
-settling: worst residue step at the sub-ADC's decision, hold extended to find the final value
-
-.include $ROOT/benches/fixtures.spice
-.include $ROOT/stage/residue_stage.spice
-.include $ROOT/benches/stage_rig.spice
-.param trim3=1 trim2=0 trim1=0 trim0=0
+* settling stimulus for the stage rig; measure/settling.py sets the trim code
 
 * the backend keeps -0.8 V from the first conversion, the second resolves to +0.8 V
 * and its hold phase runs on for 300 ns with the backend switch closed
@@ -29,15 +24,3 @@ rdith1 dith_src dith1_src 1
 rdith0 dith_src dith0_src 1
 
 .option reltol=1e-4
-.control
-set num_threads=1
-option klu
-set filetype=binary
-save v(ckt) v(vresp) v(vresn)
-+ v(xstage.up1) v(xstage.up2) v(xstage.up3) v(xstage.up4) v(xstage.up5) v(xstage.up6)
-+ v(xstage.dn1) v(xstage.dn2) v(xstage.dn3) v(xstage.dn4) v(xstage.dn5) v(xstage.dn6)
-tran 10p 400n 0 47p
-write settling.raw
-.endc
-
-.end

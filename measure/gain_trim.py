@@ -21,7 +21,6 @@ vinn vinn_src 0 pwl(0 {low_n} {{tfirst+period+27n}} {low_n} {{tfirst+period+28n}
 vdith2 dith2_src 0 {{vdd}}
 vdith1 dith1_src 0 0
 vdith0 dith0_src 0 0
-.param trim3={bit3} trim2={bit2} trim1={bit1} trim0={bit0}
 """
 
 CONTROL = """
@@ -81,13 +80,24 @@ def secant_gain(table):
     return (table["residue"][1] - table["residue"][0]) / span
 
 
+def trim_parameters(code):
+    """The rig's trim bits for a code, TRIM3 the most significant."""
+    if not 0 <= code < CODES:
+        raise MeasurementError(f"trim code {code} lies outside 0 to {CODES - 1}")
+    return ".param " + " ".join(f"trim{index}={(code >> index) & 1}" for index in (3, 2, 1, 0)) + "\n"
+
+
+def held_code(temp=TRIM_TEMP, vdd=TRIM_VDD):
+    """The code that the production trim picks at 27 C and 1.8 V on the corner's process, and the gains it tried."""
+    return choose_code(lambda codes: stage_gains(codes, temp, vdd, "trim"))
+
+
 def gain_deck(code, temp, vdd, name):
-    bits = {f"bit{index}": (code >> index) & 1 for index in range(4)}
     levels = {"low_p": 0.9 + INPUTS[0] / 2, "low_n": 0.9 - INPUTS[0] / 2,
               "high_p": 0.9 + INPUTS[1] / 2, "high_n": 0.9 - INPUTS[1] / 2}
     return ("gain_trim: residue gain at one trim code\n" + spice.header(temp, vdd)
             + spice.netlist("benches/fixtures.spice", "benches/stage_rig.spice", "benches/stage_clocks.spice")
-            + STIMULUS.format(**bits, **levels) + CONTROL.format(name=name, saved=SAVED))
+            + STIMULUS.format(**levels) + trim_parameters(code) + CONTROL.format(name=name, saved=SAVED))
 
 
 def stage_gains(codes, temp, vdd, prefix):
@@ -106,7 +116,7 @@ def stage_gains(codes, temp, vdd, prefix):
 def report():
     corner_vdd = float(spice.environment("SIGNOFF_VDD"))
     corner_temp = float(spice.environment("SIGNOFF_TEMP"))
-    code, measured = choose_code(lambda codes: stage_gains(codes, TRIM_TEMP, TRIM_VDD, "trim"))
+    code, measured = held_code()
     trimmed = measured[code]
     if corner_temp == TRIM_TEMP and corner_vdd == TRIM_VDD:
         gain = trimmed

@@ -1,9 +1,10 @@
-"""Residue settling, timed from the last comparator's decision."""
+"""Residue settling, timed from the last comparator's decision, at the trim code that the stage holds."""
 
 import os
 
 import numpy as np
 
+from measure import gain_trim, spice
 from measure.conversions import supply_voltage
 from measure.records import (MeasurementError, crossings, emit, main_guard, read_raw,
                              run_folder, value_at)
@@ -11,6 +12,26 @@ from measure.records import (MeasurementError, crossings, emit, main_guard, read
 WINDOW = 22e-9
 # read at the amplifier's outputs, where the backend samples, with the backend load attached
 RESIDUE = ("v(vresp)", "v(vresn)")
+
+CONTROL = """
+.control
+option klu
+set filetype=binary
+save v(ckt) v(vresp) v(vresn)
++ v(xstage.up1) v(xstage.up2) v(xstage.up3) v(xstage.up4) v(xstage.up5) v(xstage.up6)
++ v(xstage.dn1) v(xstage.dn2) v(xstage.dn3) v(xstage.dn4) v(xstage.dn5) v(xstage.dn6)
+tran 10p 400n 0 47p
+write settling.raw
+.endc
+.end
+"""
+
+
+def settling_deck(code):
+    return ("settling: worst residue step at the sub-ADC's decision, hold extended to find the final value\n"
+            + spice.header()
+            + spice.netlist("benches/fixtures.spice", "benches/stage_rig.spice", "benches/settling.spice")
+            + gain_trim.trim_parameters(code) + CONTROL)
 
 
 def last_decision(record, start, vdd):
@@ -63,5 +84,15 @@ def report():
     emit("settle_error_mv", 1e3 * error)
 
 
+def run():
+    """The settling record at the code that the 27 C, 1.8 V trim picks on the corner's process."""
+    code, measured = gain_trim.held_code()
+    for tried in sorted(measured):
+        print(f"# code {tried}: gain {measured[tried]:.5f} at 27 C and 1.8 V")
+    spice.run(settling_deck(code), "settling")
+    emit("trim_code", code)
+    report()
+
+
 if __name__ == "__main__":
-    main_guard(report)
+    main_guard(run)

@@ -56,3 +56,12 @@ def test_nearest_code_in_either_direction():
     upper_nearer = {code: 3.695 + 0.04 * code for code in range(16)}
     assert choose_code(lookup(lower_nearer))[0] == 7
     assert choose_code(lookup(upper_nearer))[0] == 8
+
+
+def test_trim_parameters_known_and_guarded():
+    from measure.gain_trim import trim_parameters
+    assert trim_parameters(11) == ".param trim3=1 trim2=0 trim1=1 trim0=1\n"
+    assert trim_parameters(4) == ".param trim3=0 trim2=1 trim1=0 trim0=0\n"
+    for code in (-1, 16):
+        with pytest.raises(MeasurementError):
+            trim_parameters(code)

@@ -46,3 +46,13 @@ def test_short_hold_fails():
     time = np.linspace(0, 30e-9, 301)
     with pytest.raises(MeasurementError):
         settling_error(time, np.zeros_like(time), 10e-9)
+
+
+def test_settling_deck_sets_the_held_code_once(monkeypatch):
+    from measure import settling, spice
+    monkeypatch.setattr(spice, "header", lambda: ".temp -20\n.param vdd=1.71\n")
+    monkeypatch.setattr(spice, "netlist", lambda *files: "* cells and " + " ".join(files) + "\n")
+    deck = settling.settling_deck(11)
+    assert deck.count(".param trim3=") == 1
+    assert ".param trim3=1 trim2=0 trim1=1 trim0=1" in deck
+    assert "tran 10p 400n" in deck and deck.rstrip().endswith(".end")
