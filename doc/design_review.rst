@@ -282,3 +282,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - minor
      - Tests of a known line from four static conversions, a lost conversion, and the array delays read in both orders of the decks.
      - ``tests/test_aperture.py``
+   * - 55
+     - At ss_cold the held trim code 11 left opened output-trim half-strings on the outputs, settling to 7.47 against 1.6 mV.
+     - serious
+     - Output-trim branches gated at both ends by lvt transmission gates, 1.29 mV at code 10.
+     - ``settling``

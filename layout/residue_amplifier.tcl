@@ -400,13 +400,22 @@ mos nfet_01v8 MSW0 2 0.15 1 t0pc TRIM0 t0nc VSS
 mos nfet_01v8 MSW1 4 0.15 1 t1pc TRIM1 t1nc VSS
 mos nfet_01v8 MSW2 8 0.15 1 t2pc TRIM2 t2nc VSS
 mos nfet_01v8 MSW3 16 0.15 1 t3pc TRIM3 t3nc VSS
-mos pfet_01v8 MX0 4 0.15 1 x0nc TRIM0 x0pc VDD
-mos pfet_01v8 MX1 8 0.15 1 x1nc TRIM1 x1pc VDD
-mos pfet_01v8 MX2 16 0.15 1 x2nc TRIM2 x2pc VDD
-mos pfet_01v8 MX3 16 0.15 2 x3nc TRIM3 x3pc VDD
 shelf
 
-resistor_row output_trim 32.7 {{OUTP 16 x0pc} {OUTP 8 x1pc} {OUTP 4 x2pc} {OUTP 2 x3pc} {OUTN 2 x3nc} {OUTN 4 x2nc} {OUTN 8 x1nc} {OUTN 16 x0nc}} 0p69
+# output trim: each branch a whole string between its two end gates, which stand on the row's own
+# shelf, so that the branch ends join their gates in the channel above and take no trunk
+resistor_row output_trim 32.7 {{x0pe 32 x0ne} {x1pe 16 x1ne} {x2pe 8 x2ne} {x3pe 4 x3ne}} 0p69
+foreach k {0 1 2 3} {
+    set w [expr {2 << $k}]
+    set nf [expr {$w > 8 ? 2 : 1}]
+    set w [expr {$w / $nf}]
+    mos pfet_01v8_lvt MXPP$k $w 0.35 $nf x${k}pe TRIM$k OUTP VDD
+    mos nfet_01v8_lvt MXPN$k $w 0.35 $nf x${k}pe xb$k OUTP VSS
+    mos pfet_01v8_lvt MXNP$k $w 0.35 $nf x${k}ne TRIM$k OUTN VDD
+    mos nfet_01v8_lvt MXNN$k $w 0.35 $nf x${k}ne xb$k OUTN VSS
+    mos pfet_01v8 MXIP$k 1 0.15 1 xb$k TRIM$k VDD VDD
+    mos nfet_01v8 MXIN$k 1 0.15 1 xb$k TRIM$k VSS VSS
+}
 shelf
 
 # bleeds in 20 um fingers, so that no p+ lies more than 15 um from an n-tap

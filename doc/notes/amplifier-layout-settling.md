@@ -11,4 +11,4 @@ On the schematic, with 20 fF of estimated wiring on each output, the whole stage
 
 In the first layout the bleeds' drain columns carried metal1 along their whole 20 um, beside the gates, and the bleeds' drain and source straps ran 257 um side by side 0.24 um apart. The band-limit MIM sat at the far end of the OUTN bleed's shelf, so both outputs' tracks ran 265 um side by side to reach it.
 
-With full contacts, OUTP coupled 76 fF to pbias and 55 fF to VDD, of which the top cell's own wiring accounted for only 0.5 fF and 18 fF. The rest sat inside the devices' cells, and for pbias all of it in the OUTP bleed, whose 31 drain contact columns stand beside its 60 gates. Shortening the contacts to the straps' reach halved it (34 fF to pbias, 32 fF to VDD). The row is now met with 1.512 mV, 6% inside its limit. The diffusion that the shorter contacts leave in series is not in the extracted netlist, which carries no resistance.
+With full contacts, OUTP coupled 76 fF to pbias and 55 fF to VDD, of which the top cell's own wiring accounted for only 0.5 fF and 18 fF. The rest sat inside the devices' cells, and for pbias all of it in the OUTP bleed, whose 31 drain contact columns stand beside its 60 gates. Shortening the contacts to the straps' reach halved it (34 fF to pbias, 32 fF to VDD). The row was then met with 1.512 mV at trim code 8, 6% inside its limit (see the note on settling at the held trim code for the code that the stage holds). The diffusion that the shorter contacts leave in series is not in the extracted netlist, which carries no resistance.

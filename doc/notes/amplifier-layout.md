@@ -15,8 +15,8 @@ The layout is drawn and wired by one Magic script, layout/residue_amplifier.tcl,
 | 10 | loads, 18 units in strings P, N, N, P, P, N |
 | 11 | degeneration, 17 units in strings of 8, 1, 2, 1 and 5 |
 | 12 | degeneration trim, 60 units of 10.11 um, bits 0 to 3 of the sp side then bits 3 to 0 of the sn side, mirrored about the row's centre |
-| 13 | trim switches, NMOS and PMOS |
-| 14 | output trim, 60 segments of 0.69 x 32.7 um, in the order of the degeneration trim |
+| 13 | degeneration trim switches |
+| 14 | output trim, 60 segments of 0.69 x 32.7 um in four strings, bits 0 to 3, then each bit's end gates and inverter, so that the branch ends reach their gates in the channel above the row |
 | 15 | OUTP bleed, 60 fingers of 20/4 |
 | 16 | band-limit MIM at the left end, next to the outputs' trunks, then the OUTN bleed |
 | 17 | target divider, 16 segments of 90 um |
@@ -40,32 +40,29 @@ The generator caps a MIM plate at 30 um, so the schematic's cascode-gate and VCM
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS, Magic and Netgen | 403 devices and 11 ports match |
+| LVS, Magic and Netgen | the netlists match uniquely, 11 ports |
 | extent | 355 x 546 um |
-| wiring capacitance | 5.0 pF in all; OUTP 140 fF, OUTN 150 fF, INP 34 fF, INN 33 fF, sp 148 fF, sn 163 fF, VCMA 230 fF, vrep 101 fF |
+| wiring capacitance | 5.5 pF in all; OUTP 237 fF, OUTN 244 fF, INP 34 fF, INN 33 fF, sp 148 fF, sn 163 fF, VCMA 314 fF, vrep 109 fF |
 | planted fault (OUTP bleed in 40 um fingers) | caught by Magic's latch-up rule LU.3 |
 
-The outputs' capacitance is spread over the bleeds' cells, the trunks and the rows (see the note on settling of the drawn core). The loops' phase margins on the extracted netlist are given below, with the schematic's figures (which carried the wire-load estimates) for comparison.
+The outputs' capacitance is spread over the bleeds' cells, the trunks, the rows and the output trim's end gates (see the note on settling of the drawn core). The loops' phase margins on the extracted netlist are given below, with the schematic's figures (which carried the wire-load estimates) for comparison.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| replica loop phase margin, extracted, degrees | 86.5 | 86.9 | 86.4 |
+| replica loop phase margin, extracted, degrees | 86.4 | 86.8 | 86.3 |
 | replica loop phase margin, schematic, degrees | 88.28 | 88.44 | 88.25 |
-| VCMA loop phase margin, extracted, worst of 0, 1, 3 and 5 outside units, degrees | 59.5 | 63.6 | 57.0 |
-| VCMA loop phase margin, schematic, degrees | 67.63 | 69.76 | 66.3 |
+| VCMA loop phase margin, extracted, worst of 0, 1, 3 and 5 outside units, degrees | 68.4 | 71.5 | 66.5 |
+| VCMA loop phase margin, schematic, degrees | 74.5 | 76.1 | 73.5 |
 
-The VCMA loop now misses its 60 degrees at tt and ff_hot (see the note on the VCMA loop of the drawn core).
-
-With the layout key in the stage's configuration, the stage's benches simulate the extracted core. One run of each at its corner gave the figures below, against the schematic's in the README's results table.
+With the layout key in the stage's configuration, the stage's benches simulate the extracted core. One run of each at its corner (`signoff sim`, with and without `--schematic`) gave the figures below.
 
 | Row or figure | Corner | Extracted core | Schematic |
 |---|---|---|---|
-| residue_knee, mV | tt | 0.148 | 0.1501 |
-| trim_step, % | tt | 1.098 | 1.097 |
-| trim_range, % | tt | 8.145 | 8.138 |
-| settling, mV | ss_cold | 1.512 | 0.6157 |
-| input_noise at 85 C, uV rms | tt | 158.6 | 167.4 |
-| output_cm_loop, degrees | tt | 86.5 | 88.28 |
-| vcma_loop, degrees | tt | 59.5 | 67.63 |
+| residue_knee, mV | tt | 0.155 | 0.157 |
+| trim_step, % | tt | 1.093 | 1.092 |
+| trim_range, % | tt | 8.110 | 8.100 |
+| input_noise at 85 C, uV rms | tt | 149.7 | 161.8 |
+| output_cm_loop, degrees | tt | 86.4 | 88.28 |
+| vcma_loop, degrees | tt | 68.4 | 74.5 |
 
-The DC figures match the schematic's, since capacitance does not enter them, and the gain at code 8 came out at 4.214 (4.209 in the design note). The outputs' added capacitance narrows the bandwidth, which lowers the noise and lengthens the settling (see the note on settling of the drawn core). On the extracted core the amplifier_dc bench took 25 to 28 minutes at tt against 4 on the schematic (see the note on the amplifier's DC convergence).
+The DC figures match the schematic's, since capacitance does not enter them, and the gain at code 8 came out at 4.216 (4.210 on the schematic). The outputs' added capacitance narrows the bandwidth, which lowers the noise and lengthens the settling (see the note on settling of the drawn core). On the extracted core the amplifier_dc bench took 25 to 28 minutes at tt against 4 on the schematic (see the note on the amplifier's DC convergence).

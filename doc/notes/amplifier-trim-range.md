@@ -9,19 +9,19 @@ Each trim bit now does both:
 | Part | Bit 0 to bit 3 | Switch |
 |---|---|---|
 | degeneration trim, added across the sources when the bit is high | 16 + 16, 8 + 8, 4 + 4, 2 + 2 units of 10.11 um | NMOS 2, 4, 8, 16/0.15 at the branch centre |
-| output trim, across the outputs, opened when the bit is high | 16 + 16, 8 + 8, 4 + 4, 2 + 2 segments of res_high_po_0p69, 32.7 um (about 16 kohm) | PMOS 4, 8, 16, 32/0.15 at the branch centre |
+| output trim, across the outputs, opened when the bit is high | 32, 16, 8, 4 segments of res_high_po_0p69, 32.7 um (about 16 kohm) | lvt transmission gates of 2, 4, 8, 16/0.35 (n and p) at both ends |
 
-Both switches sit where their branch is at common mode, so neither carries signal-dependent current worth mentioning. The switch widths are binary like the branch conductances, so that the on-resistance takes the same fraction (about 0.6%) from every bit and the binary weights hold at ss_cold. A fifth fixed degeneration branch (five units in series) puts the middle of the range at an amplifier gain of 4.2. The whole-stage trim at tt picks code 9 (4.019), because the stage reads about 5% less than the amplifier's DC gain.
+The degeneration trim's switch sits where its branch is at common mode, so it carries no signal-dependent current worth mentioning. The output trim's gates sit at the outputs (see the note on settling at the held trim code). The switch widths are binary like the branch conductances, so that the on-resistance takes the same fraction from every bit (about 0.6% in the degeneration trim, under 2.5% in the output trim) and the binary weights hold at ss_cold. A fifth fixed degeneration branch (five units in series) puts the middle of the range at an amplifier gain of 4.2. The whole-stage trim at tt picks code 12 (4.013) on the extracted core, because the stage reads about 9% less than the amplifier's DC gain.
 
-The output trim was first drawn in 1.41 um segments of 68 um. Its bit-0 branch (about 510 kohm and 320 fF of poly, spread along it) then settled with a time constant near 16 ns, and the whole-stage settling error at ss_cold rose from 0.39 to 1.71 mV against 1.6 mV. At 0.69 um the same resistance has a quarter of the area and a branch time constant near 4 ns, and the settling error at ss_cold is 0.89 mV. A 0.35 um segment was tried as well, but its resistance moves with the res corner differently from the 1.41 um units, and the step spread between ss_cold and ff_hot grew to 3%, which left a range of 7.9% at ff_hot.
+The output trim was first drawn in 1.41 um segments of 68 um. Its bit-0 branch (about 510 kohm and 320 fF of poly, spread along it) then settled with a time constant near 16 ns, and the whole-stage settling error at ss_cold rose from 0.39 to 1.71 mV against 1.6 mV. At 0.69 um the same resistance has a quarter of the area and a branch time constant near 4 ns, and the settling error at ss_cold was 0.89 mV at code 8. A 0.35 um segment was tried as well, but its resistance moves with the res corner differently from the 1.41 um units, and the step spread between ss_cold and ff_hot grew to 3%, which left a range of 7.9% at ff_hot.
 
-The amplifier_dc testbench (trim codes 0 to 15 at 2 mV around zero, the corner's own supply and temperature) gives:
+The amplifier_dc testbench (trim codes 0 to 15 at 2 mV around zero, the corner's own supply and temperature) gives on the schematic with the output trim's end gates:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| largest step, % | 1.097 | 1.097 | 1.085 |
-| smallest step, % | 1.092 | 1.087 | 1.079 |
-| range on each side of its middle, % | 8.14 | 8.13 | 8.05 |
-| middle of the range, gain | 4.199 | 4.209 | 4.177 |
+| largest step, % | 1.092 | 1.099 | 1.080 |
+| smallest step, % | 1.086 | 1.092 | 1.074 |
+| range on each side of its middle, % | 8.10 | 8.15 | 8.01 |
+| middle of the range, gain | 4.201 | 4.208 | 4.178 |
 
 The margins are small on both sides (the step limit is 1.1% and the range must reach 8%), because fifteen steps of 1.1% reach only 8.17% on each side.
