@@ -14,6 +14,10 @@ TRIM_TEMP = 27
 TRIM_VDD = 1.8
 INPUTS = (-0.08, 0.08)
 
+# the trim runs at the middle of the inputs' common-mode range, 0.9 V +- 50 mV
+COMMON_MODE = 0.9
+COMMON_MODE_ENDS = (0.85, 0.95)
+
 STIMULUS = """
 * a lead-in and two conversions in the middle code with one dither pattern held
 vinp vinp_src 0 pwl(0 {low_p} {{tfirst+period+27n}} {low_p} {{tfirst+period+28n}} {high_p})
@@ -92,9 +96,10 @@ def held_code(temp=TRIM_TEMP, vdd=TRIM_VDD):
     return choose_code(lambda codes: stage_gains(codes, temp, vdd, "trim"))
 
 
-def gain_deck(code, temp, vdd, name):
-    levels = {"low_p": 0.9 + INPUTS[0] / 2, "low_n": 0.9 - INPUTS[0] / 2,
-              "high_p": 0.9 + INPUTS[1] / 2, "high_n": 0.9 - INPUTS[1] / 2}
+def gain_deck(code, temp, vdd, name, common_mode=COMMON_MODE):
+    levels = {"low_p": common_mode + INPUTS[0] / 2, "low_n": common_mode - INPUTS[0] / 2,
+              "high_p": common_mode + INPUTS[1] / 2, "high_n": common_mode - INPUTS[1] / 2}
+    levels = {name: round(level, 6) for name, level in levels.items()}
     return ("gain_trim: residue gain at one trim code\n" + spice.header(temp, vdd)
             + spice.netlist("benches/fixtures.spice", "benches/stage_rig.spice", "benches/stage_clocks.spice")
             + STIMULUS.format(**levels) + trim_parameters(code) + CONTROL.format(name=name, saved=SAVED))
@@ -113,22 +118,32 @@ def stage_gains(codes, temp, vdd, prefix):
     return gains
 
 
+def corner_gains(code, temp, vdd, levels):
+    """Residue gains of one code at several input common modes, side by side."""
+    names = [f"corner_{round(1000 * level)}" for level in levels]
+    folder = spice.run_many([(gain_deck(code, temp, vdd, name, level), name) for level, name in zip(levels, names)])
+    return [secant_gain(after_lead_in(conversion_table(read_raw(os.path.join(folder, f"{name}.raw")), vdd)))
+            for name in names]
+
+
 def report():
     corner_vdd = float(spice.environment("SIGNOFF_VDD"))
     corner_temp = float(spice.environment("SIGNOFF_TEMP"))
     code, measured = held_code()
     trimmed = measured[code]
     if corner_temp == TRIM_TEMP and corner_vdd == TRIM_VDD:
+        low, high = corner_gains(code, corner_temp, corner_vdd, COMMON_MODE_ENDS)
         gain = trimmed
     else:
-        gain = stage_gains([code], corner_temp, corner_vdd, "corner")[0]
+        gain, low, high = corner_gains(code, corner_temp, corner_vdd, (COMMON_MODE,) + COMMON_MODE_ENDS)
     for tried in sorted(measured):
         print(f"# code {tried}: gain {measured[tried]:.5f} at 27 C and 1.8 V")
     emit("trim_code", code)
     emit("gain_27c", trimmed)
     emit("residue_gain", gain)
     emit("gain_drift_pct", 100 * abs(gain / trimmed - 1))
-
+    emit("gain_low_common_mode", low)
+    emit("gain_high_common_mode", high)
 
 if __name__ == "__main__":
     main_guard(report)

@@ -65,3 +65,14 @@ def test_trim_parameters_known_and_guarded():
     for code in (-1, 16):
         with pytest.raises(MeasurementError):
             trim_parameters(code)
+
+
+def test_gain_deck_centres_its_inputs_on_the_common_mode(monkeypatch):
+    from measure import gain_trim, spice
+    monkeypatch.setattr(spice, "header", lambda temp, vdd: f".temp {temp}\n.param vdd={vdd}\n")
+    monkeypatch.setattr(spice, "netlist", lambda *files: "")
+    deck = gain_trim.gain_deck(8, 27, 1.8, "trim_08", 0.95)
+    # -80 mV then +80 mV differential about 0.95 V
+    assert "vinp vinp_src 0 pwl(0 0.91 " in deck and " 0.99)" in deck
+    assert "vinn vinn_src 0 pwl(0 0.99 " in deck and " 0.91)" in deck
+    assert "pwl(0 0.86 " in gain_trim.gain_deck(8, 27, 1.8, "trim_08")

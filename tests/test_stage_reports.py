@@ -141,6 +141,10 @@ def test_settling_report_without_its_record_fails(tmp_path, monkeypatch):
         settling.report()
 
 
+# the gain 2% low at 0.85 V of input common mode and 4% high at 0.95 V
+COMMON_MODE_SCALE = {0.9: 1.0, 0.85: 0.98, 0.95: 1.04}
+
+
 def gain_report(monkeypatch, capsys, temp, drift):
     """The trim's report with each code's gain typed from the trim's steps, 0.87% at the bottom."""
     gains = {code: 3.72 * 1.0087 ** code for code in range(16)}
@@ -151,7 +155,13 @@ def gain_report(monkeypatch, capsys, temp, drift):
         scale = 1.0 if (run_temp, run_vdd) == (27, 1.8) else 1 + drift
         return [gains[code] * scale for code in codes]
 
+    def corner_gains(code, run_temp, run_vdd, levels):
+        calls.append(((code,), run_temp, run_vdd, tuple(levels)))
+        scale = 1.0 if (run_temp, run_vdd) == (27, 1.8) else 1 + drift
+        return [gains[code] * scale * COMMON_MODE_SCALE[level] for level in levels]
+
     monkeypatch.setattr(gain_trim, "stage_gains", stage_gains)
+    monkeypatch.setattr(gain_trim, "corner_gains", corner_gains)
     monkeypatch.setenv("SIGNOFF_TEMP", str(temp))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8" if temp == 27 else "1.71")
     gain_trim.report()
@@ -165,10 +175,15 @@ def test_gain_trim_report_holds_the_code_from_27_c(monkeypatch, capsys):
     assert figures["gain_27c"] == pytest.approx(3.72 * 1.0087 ** 8, rel=1e-5)
     assert figures["residue_gain"] == pytest.approx(3.72 * 1.0087 ** 8 * 0.996, rel=1e-5)
     assert figures["gain_drift_pct"] == pytest.approx(0.4, rel=1e-4)
-    assert calls[-1] == ((8,), -20.0, 1.71)
+    assert figures["gain_low_common_mode"] == pytest.approx(3.72 * 1.0087 ** 8 * 0.996 * 0.98, rel=1e-5)
+    assert figures["gain_high_common_mode"] == pytest.approx(3.72 * 1.0087 ** 8 * 0.996 * 1.04, rel=1e-5)
+    assert calls[-1] == ((8,), -20.0, 1.71, (0.9, 0.85, 0.95))
 
 
 def test_gain_trim_report_at_27_c_runs_no_corner(monkeypatch, capsys):
     figures, calls = gain_report(monkeypatch, capsys, 27, 0.0)
     assert figures["gain_drift_pct"] == 0
-    assert all(run_temp == 27 for _, run_temp, _ in calls)
+    assert figures["gain_low_common_mode"] == pytest.approx(3.72 * 1.0087 ** 8 * 0.98, rel=1e-5)
+    assert figures["gain_high_common_mode"] == pytest.approx(3.72 * 1.0087 ** 8 * 1.04, rel=1e-5)
+    assert all(call[1] == 27 for call in calls)
+    assert calls[-1] == ((8,), 27.0, 1.8, (0.85, 0.95))
