@@ -68,7 +68,9 @@ The table below is written by `python3 doc/results.py build/signoff/stage` from 
 | dither_weights | at most 0 | 0 | 0 | 0 | met |
 | residue_range_sine | at most 0.8 V | 0.4618 |  |  | met |
 | sampling_skew | -100 to 100 ps | -120.6 | -129.5 | -125.2 | missed, pending |
-| gain_drift | at most 0.5 % | 0 | 0.1374 | 0.2434 | met |
+| gain_drift | at most 0.5 % | 0 | 0.1377 | 0.2434 | met |
+| residue_gain_low_common_mode | 3.88 to 4.12 V/V | 3.922 | 3.863 | 3.923 | missed, pending |
+| residue_gain_high_common_mode | 3.88 to 4.12 V/V | 4.179 | 4.212 | 4.129 | missed, pending |
 | vcma_loop | at least 60 degrees | 68.4 | 71.48 | 66.52 | met |
 | switch_ron_flatness | at most 10 % | 2.989 | 9.909 | 2.918 | met |
 | decision_time | at most 2.5 ns | 1.654 | 2.164 | 1.341 | met |
@@ -84,11 +86,11 @@ The table below is written by `python3 doc/results.py build/signoff/stage` from 
 | dither_step_error | at most 0.2 % | 0.3767 to 0.7264 |  |  | missed, pending |
 | threshold_common_mode | at most 5 mV | 2 | 2 | 1 | met |
 
-Run: `.ci/run` on a clean clone of commit 11f9ed0 with an empty HOME, 2026-12-22, signoff 1.6c (`signoff run` on `signoff/residue_amplifier.toml` and `signoff/stage.toml`, the residue amplifier extracted from its layout with its parallel fingers merged, the other cells on their schematics). The amplifier's configuration ended `SIGNOFF PASS` and the stage's `SIGNOFF OPEN`, and the run took 2432 s of wall time on 8 cores, 2221 s of it in the stage's spec check and 134 s in its fault check, against an aim of 30 minutes. The clone stood outside the project's folder, so that run compared no locked limits; `signoff lock` in the working tree of the same commit passed. The settling figure is at trim code 10, the code that the 27 C, 1.8 V trim picks on the slow process, and the residue_gain figures are at codes 12, 10 and 14. The stretch rows are printed by signoff and gate nothing. The noise figures are at 85 C at each process and supply. The rows of the model, the estimator and the flow are not built yet, and they, the model and logic faults and the open design items are listed in `signoff/pending`.
+Run: `.ci/run` on a clean clone of commit 86e10ae with an empty HOME, 2026-12-22, signoff 1.6c (`signoff run` on `signoff/residue_amplifier.toml` and `signoff/stage.toml`, the residue amplifier extracted from its layout with its parallel fingers merged, the other cells on their schematics). The amplifier's configuration ended `SIGNOFF PASS` and the stage's `SIGNOFF OPEN`, and the run took 1876 s of wall time on 8 cores, 1708 s of it in the stage's spec check and 100 s in its fault check, against an aim of 30 minutes. Both configurations' lock checks passed. The settling figure is at trim code 10, the code that the 27 C, 1.8 V trim picks on the slow process, and the residue_gain figures are at codes 12, 10 and 14 at 0.9 V of input common mode, which the two common-mode rows hold at 0.85 and 0.95 V. The stretch rows are printed by signoff and gate nothing. The noise figures are at 85 C at each process and supply. The rows of the model, the estimator and the flow are not built yet, and they, the model and logic faults and the open design items are listed in `signoff/pending`.
 
 ## Drawn core
 
-The residue amplifier with its bias is drawn by `layout/residue_amplifier.tcl` from the kit's device generators: the input pair as a cross-coupled quad over its own deep n-well, the load, degeneration and trim rows interdigitated with a dummy at each end, each device in its own guard ring, and the nets in metal channels between the shelves. It measures 355 x 546 um (193,940 um^2) and carries 5,533 fF of extracted wiring. In the CI run of commit 11f9ed0, `signoff run signoff/residue_amplifier.toml` passed DRC in KLayout and Magic, matched the netlists uniquely with 11 ports in LVS, held the replica loop at 86.3 to 86.8 degrees on the extraction, caught the planted latch-up slip in the bleeds, and ended `SIGNOFF PASS`. Every stage bench simulates the extracted core, with each group of equal parallel fingers merged into one instance by `layout/merge_fingers.py` (`m` and `mult`, which keep the kit's currents and mismatch of the separate fingers), and signoff checks that netlist against the schematic and against Magic's capacitance. The picture below is written by `layout/plot.py` from the GDS that `make layout` writes.
+The residue amplifier with its bias is drawn by `layout/residue_amplifier.tcl` from the kit's device generators: the input pair as a cross-coupled quad over its own deep n-well, the load, degeneration and trim rows interdigitated with a dummy at each end, each device in its own guard ring, and the nets in metal channels between the shelves. It measures 355 x 546 um (193,940 um^2) and carries 5,533 fF of extracted wiring. In the CI run of commit 86e10ae, `signoff run signoff/residue_amplifier.toml` passed DRC in KLayout and Magic, matched the netlists uniquely with 11 ports in LVS, held the replica loop at 86.3 to 86.8 degrees on the extraction, caught the planted latch-up slip in the bleeds, and ended `SIGNOFF PASS`. Every stage bench simulates the extracted core, with each group of equal parallel fingers merged into one instance by `layout/merge_fingers.py` (`m` and `mult`, which keep the kit's currents and mismatch of the separate fingers), and signoff checks that netlist against the schematic and against Magic's capacitance. The picture below is written by `layout/plot.py` from the GDS that `make layout` writes.
 
 ![Residue amplifier layout](doc/residue_amplifier_layout.png)
 

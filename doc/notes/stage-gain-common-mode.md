@@ -24,7 +24,12 @@ The amplifier alone on its schematic, in the amplifier_dc rig with both inputs m
 | ss_cold, 10, tails replaced by ideal 0.664 mA sinks | 4.331 | 4.285 | 4.198 |
 | tt, 12, the same | 4.232 | 4.205 | 4.162 |
 | ss_cold, 10, cascode gate 87 mV higher (eight units above vcmref) | 4.497 | 4.367 | 4.308 |
+| ss_cold, 10, the tails and every sink on nbias 2 um long, twice as wide | 4.429 | 4.296 | 4.195 |
+| ss_cold, 10, the tails and every sink on nbias three times as wide | 4.362 | 4.281 | 4.192 |
+| tt, 12, the same | 4.428 | 4.364 | 4.299 |
 
 Each tail's output resistance lies across half the degeneration in the differential half-circuit, and it falls as the pair's sources, and with them the tails' drains, go down. At ss_cold the tails see 0.13, 0.17 and 0.22 V across them at the three points. With ideal sinks the rise at the low end falls from 3.4% to 1.1% at ss_cold and from 2.8% to 0.6% at tt. The fall at the high end comes mostly from the pair's own drain-source voltage, 0.18 V at ss_cold there, and a higher cascode gate cuts it from 2.4% to 1.4% but leaves the rise at the low end.
+
+A longer tail hardly helps, because the tail runs at the edge of saturation, where its length sets little of its output resistance. A tail three times as wide saturates at a lower voltage and cuts the rise at ss_cold from 3.4% to 1.9%, at three times the area and drain capacitance on sp and sn. The whole stage reads a larger rise than the amplifier alone (5.6% against 3.4% at ss_cold), which these runs do not explain.
 
 These runs were scratch decks outside the project, not signoff runs.
