@@ -105,6 +105,12 @@ def gain_deck(code, temp, vdd, name, common_mode=COMMON_MODE):
             + STIMULUS.format(**levels) + trim_parameters(code) + CONTROL.format(name=name, saved=SAVED))
 
 
+def record_gain(folder, name, vdd):
+    """The residue gain of one gain deck's record."""
+    table = conversion_table(read_raw(os.path.join(folder, f"{name}.raw")), vdd)
+    return secant_gain(after_lead_in(table))
+
+
 def stage_gains(codes, temp, vdd, prefix):
     """Residue gains at several trim codes, two simulations at a time."""
     gains = []
@@ -112,9 +118,7 @@ def stage_gains(codes, temp, vdd, prefix):
         batch = codes[start:start + 2]
         names = [f"{prefix}_{code:02d}" for code in batch]
         folder = spice.run_many([(gain_deck(code, temp, vdd, name), name) for code, name in zip(batch, names)])
-        for name in names:
-            table = conversion_table(read_raw(os.path.join(folder, f"{name}.raw")), vdd)
-            gains.append(secant_gain(after_lead_in(table)))
+        gains += [record_gain(folder, name, vdd) for name in names]
     return gains
 
 
@@ -122,8 +126,12 @@ def corner_gains(code, temp, vdd, levels):
     """Residue gains of one code at several input common modes, side by side."""
     names = [f"corner_{round(1000 * level)}" for level in levels]
     folder = spice.run_many([(gain_deck(code, temp, vdd, name, level), name) for level, name in zip(levels, names)])
-    return [secant_gain(after_lead_in(conversion_table(read_raw(os.path.join(folder, f"{name}.raw")), vdd)))
-            for name in names]
+    return [record_gain(folder, name, vdd) for name in names]
+
+
+def print_tried(measured):
+    for tried in sorted(measured):
+        print(f"# code {tried}: gain {measured[tried]:.5f} at 27 C and 1.8 V")
 
 
 def report():
@@ -136,14 +144,14 @@ def report():
         gain = trimmed
     else:
         gain, low, high = corner_gains(code, corner_temp, corner_vdd, (COMMON_MODE,) + COMMON_MODE_ENDS)
-    for tried in sorted(measured):
-        print(f"# code {tried}: gain {measured[tried]:.5f} at 27 C and 1.8 V")
+    print_tried(measured)
     emit("trim_code", code)
     emit("gain_27c", trimmed)
     emit("residue_gain", gain)
     emit("gain_drift_pct", 100 * abs(gain / trimmed - 1))
     emit("gain_low_common_mode", low)
     emit("gain_high_common_mode", high)
+
 
 if __name__ == "__main__":
     main_guard(report)

@@ -87,8 +87,7 @@ def report():
 def run():
     """The settling record at the code that the 27 C, 1.8 V trim picks on the corner's process."""
     code, measured = gain_trim.held_code()
-    for tried in sorted(measured):
-        print(f"# code {tried}: gain {measured[tried]:.5f} at 27 C and 1.8 V")
+    gain_trim.print_tried(measured)
     spice.run(settling_deck(code), "settling")
     emit("trim_code", code)
     report()

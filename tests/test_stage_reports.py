@@ -180,7 +180,7 @@ def test_gain_trim_report_holds_the_code_from_27_c(monkeypatch, capsys):
     assert calls[-1] == ((8,), -20.0, 1.71, (0.9, 0.85, 0.95))
 
 
-def test_gain_trim_report_at_27_c_runs_no_corner(monkeypatch, capsys):
+def test_gain_trim_report_at_27_c_reuses_the_trimmed_gain(monkeypatch, capsys):
     figures, calls = gain_report(monkeypatch, capsys, 27, 0.0)
     assert figures["gain_drift_pct"] == 0
     assert figures["gain_low_common_mode"] == pytest.approx(3.72 * 1.0087 ** 8 * 0.98, rel=1e-5)
