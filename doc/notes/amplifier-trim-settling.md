@@ -19,7 +19,7 @@ A gate at each end of the branch is needed. A plain nfet_01v8 and pfet_01v8 pair
 
 ## Fix
 
-Each output-trim branch is now one string between two lvt transmission gates at the outputs, and the centre switch is gone. The gates are 2, 4, 8 and 16/0.35 for bits 0 to 3 (n and p alike), so that the on-resistance takes the same fraction of every branch, and each bit has a 1/0.15 inverter for its n gates. A 16 um gate measures 120 to 740 ohm over 0.5 to 1.5 V at the three corners. The gates stand on the output-trim row's shelf, so the branch ends join them in the channel above the row and take no trunk.
+Each output-trim branch is now one string between two lvt transmission gates at the outputs, and the centre switch is gone. The gates are 2, 4, 8 and 16/0.35 for bits 0 to 3 (n and p alike), so that the on-resistance takes the same fraction of every branch, and each bit has a 1/0.15 inverter for its n gates. A 16 um gate measures 120 to 740 ohm over 0.5 to 1.5 V at the three corners. The gates stand on the output-trim row's shelf, so the branch ends join them in the channel above the row and take no trunk. The first cut drew the inverters at 0.42 and 0.84 um, and DRC failed (m1.2 and m3.2), because a device narrower than 1 um is drawn with single contact columns whose metal3 risers then stand 0.44 um apart. The inverters are 1 um wide, which the drawn straps take.
 
 Whole-stage settling at ss_cold on the extracted core (`signoff sim` of the settling testbench, then the same deck at other codes):
 
