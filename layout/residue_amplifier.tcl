@@ -344,7 +344,7 @@ mos pfet_01v8 MO4 5 2 1 pbias om VDD VDD
 shelf 6
 
 # bias resistors
-resistor_row bias_8um 8 {{vcasc 6 vcmref} {sv 6 VSS} {brkv 4 VSS} {brk 4 VSS}}
+resistor_row bias_8um 8 {{vcasc 7 vcmref} {sv 7 VSS} {brkv 4 VSS} {brk 4 VSS}}
 resistor_row core_rb 5.95 {{nr 5 VSS} {nr 5 VSS}}
 resistor_row replica_load 5.95 {{VDD 30 vrep}}
 shelf
@@ -392,7 +392,7 @@ resistor_row loads 5.95 {{OUTP 3 VDD} {OUTN 3 VDD} {OUTN 3 VDD} {OUTP 3 VDD} {OU
 shelf
 resistor_row degeneration 5.95 {{sp 8 sn} {sn 1 sp} {sp 2 sn} {sn 1 sp} {sp 5 sn}}
 shelf
-resistor_row degeneration_trim 10.11 {{sp 16 t0pc} {sp 8 t1pc} {sp 4 t2pc} {sp 2 t3pc} {sn 2 t3nc} {sn 4 t2nc} {sn 8 t1nc} {sn 16 t0nc}}
+resistor_row degeneration_trim 10.195 {{sp 16 t0pc} {sp 8 t1pc} {sp 4 t2pc} {sp 2 t3pc} {sn 2 t3nc} {sn 4 t2nc} {sn 8 t1nc} {sn 16 t0nc}}
 shelf
 
 # trim switches
@@ -404,7 +404,7 @@ shelf
 
 # output trim: each branch a whole string between its two end gates, which stand on the row's own
 # shelf, so that the branch ends join their gates in the channel above and take no trunk
-resistor_row output_trim 32.7 {{x0pe 32 x0ne} {x1pe 16 x1ne} {x2pe 8 x2ne} {x3pe 4 x3ne}} 0p69
+resistor_row output_trim 32.95 {{x0pe 32 x0ne} {x1pe 16 x1ne} {x2pe 8 x2ne} {x3pe 4 x3ne}} 0p69
 foreach k {0 1 2 3} {
     set w [expr {2 << $k}]
     set nf [expr {$w > 8 ? 2 : 1}]

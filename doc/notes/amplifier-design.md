@@ -6,7 +6,7 @@ Each trim bit acts at both ends of the gain. It adds conductance across the dege
 
 A constant-gm core sets the pair current, so that gm times the unit resistance holds over process and temperature. The pair current then moves with the mobility, and PMOS bleeds at the outputs take up the difference so that the outputs rest at 0.625 VDD (the loads drop 0.675 V at 1.8 V). A replica of one side at 1/30 scale and an error amplifier set the bleeds' gate. The tails copy a reference of three tail fingers, which keeps nbias stiff against the common-mode kick at the start of each hold phase.
 
-A second replica column gives vcmref, the input common mode at which the pair sources sit about 0.32 V up, and the cascode gate above it. A driver copies vcmref to VCMA with a low output impedance, because the top-plate reset draws 0.4 to 0.8 pC from VCMA at every track phase. It is an NMOS pair with a PMOS mirror load whose difference current is folded through two mirrors to a PMOS source at the output, against a fixed sink. The output node is the loop's dominant pole, and a 4.8 pF MIM inside the cell keeps the loop stable without outside decoupling.
+A second replica column gives vcmref, the input common mode at which the pair sources sit about 0.37 V up (seven 2.14 kohm units), and the cascode gate seven units above it. The top plates' common mode in hold moves with the input's by about 45 mV either way and sits about 17 mV below VCMA at 0.9 V; those levels leave the tails and the pair in saturation over that range (see the note on the residue gain over the input common-mode range). A driver copies vcmref to VCMA with a low output impedance, because the top-plate reset draws 0.4 to 0.8 pC from VCMA at every track phase. It is an NMOS pair with a PMOS mirror load whose difference current is folded through two mirrors to a PMOS source at the output, against a fixed sink. The output node is the loop's dominant pole, and a 4.8 pF MIM inside the cell keeps the loop stable without outside decoupling.
 
 ## Ports
 
@@ -15,7 +15,7 @@ A second replica column gives vcmref, the input common mode at which the pair so
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | INP, INN | in | top plates (INP from the N array, INN from the P array) |
 | OUTP, OUTN | out | residue into the backend sampling switches |
-| VCMA | out | common mode for the top-plate reset, 1.06 to 1.13 V over the corners; 4.8 pF inside, stable with any added decoupling up to the stage's 9 pF and beyond |
+| VCMA | out | common mode for the top-plate reset, 1.10 to 1.18 V over the corners; 4.8 pF inside, stable with any added decoupling up to the stage's 9 pF and beyond |
 | TRIM3 to TRIM0 | in | static gain trim, 1.8 V logic; gain rising with code; the whole stage reaches 4.0 at code 12 at tt |
 
 ## Devices
@@ -23,12 +23,12 @@ A second replica column gives vcmref, the input common mode at which the pair so
 | Part | Devices | Size |
 |---|---|---|
 | input pair | cross-coupled quad, each half 15 x 4.5/0.25 | 135 um a side, body on its own source in an isolated p-well |
-| cascodes | 30 x 4.5/0.15 a side | gate at vcmref + 0.33 V, four 22.5 x 22.5 um MIM plates on the gate (2025 um2) |
+| cascodes | 30 x 4.5/0.15 a side | gate at vcmref + 0.37 V, four 22.5 x 22.5 um MIM plates on the gate (2025 um2) |
 | tails | 30 x 15/1 a side over 148 ohm (15 strings of three 2 um units) | 0.77 mA a side at tt |
 | loads | three strings of three units a side | 1.65 kohm |
 | degeneration | 1 ‖ 1 ‖ 2 ‖ 5 ‖ 8 units plus the trim | 550 ohm at code 8 |
-| degeneration trim | bit 3 to bit 0: 4, 8, 16, 32 units of 10.11 um, NMOS 16, 8, 4, 2/0.15 at the branch centre | added when the bit is high |
-| output trim | bit 3 to bit 0: 4, 8, 16, 32 segments of 0.69 x 32.7 um across the outputs, an lvt transmission gate of 16, 8, 4, 2/0.35 (n and p) at each end, a 1/0.15 inverter per bit | opened when the bit is high |
+| degeneration trim | bit 3 to bit 0: 4, 8, 16, 32 units of 10.195 um, NMOS 16, 8, 4, 2/0.15 at the branch centre | added when the bit is high |
+| output trim | bit 3 to bit 0: 4, 8, 16, 32 segments of 0.69 x 32.95 um across the outputs, an lvt transmission gate of 16, 8, 4, 2/0.35 (n and p) at each end, a 1/0.15 inverter per bit | opened when the bit is high |
 | bleeds | 30 x 40/4 a side | 0.24 to 0.49 mA a side over temperature and supply at tt |
 | band limit | 7.3 x 7.3 um MIM across the outputs | |
 | core | k = 16 on 4.5/0.25 fingers, rb = 2.5 units, cascode on vcmref | 26 uA |
@@ -59,21 +59,21 @@ The degeneration trim's switches sit at the centre of their branches, where the 
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain at code 8 | 4.210 | 4.218 | 4.188 |
-| departure from the fifth-order fit, mV | 0.16 | 0.15 | 0.28 |
-| largest trim step, % | 1.092 | 1.099 | 1.080 |
-| trim range on each side of its middle, % | 8.10 | 8.15 | 8.01 |
-| largest gain drift of any code against 27 C and 1.8 V, four supply and temperature extremes, % | 0.36 | 0.33 | 0.41 |
+| gain at code 8 | 4.209 | 4.221 | 4.178 |
+| departure from the fifth-order fit, mV | 0.29 | 0.16 | 0.47 |
+| largest trim step, % | 1.093 | 1.099 | 1.080 |
+| trim range on each side of its middle, % | 8.10 | 8.15 | 8.00 |
+| largest gain drift of any code against 27 C and 1.8 V, four supply and temperature extremes, % | 0.34 | 0.38 | 0.40 |
 | input offset, mean and 3 sigma of ten draws, mV | -0.30 ± 3.72 | -0.28 ± 3.61 | -0.31 ± 3.89 |
-| input noise at 85 C, trim code 8, total, uV rms | 162 | 153 | 171 |
-| amplifier alone at 85 C, uV rms | 123 | 118 | 128 |
-| replica loop phase margin, degrees | 88.3 | 88.4 | 88.3 |
-| VCMA loop phase margin, worst of 0, 1, 3 and 5 outside units, degrees | 74.5 | 76.1 | 73.5 |
-| bias start-up, worst of four, us | 0.52 | 0.74 | 0.38 |
+| input noise at 85 C, trim code 8, total, uV rms | 164 | 154 | 174 |
+| amplifier alone at 85 C, uV rms | 125 | 120 | 130 |
+| replica loop phase margin, degrees | 88.3 | 88.5 | 88.3 |
+| VCMA loop phase margin, worst of 0, 1, 3 and 5 outside units, degrees | 74.4 | 75.9 | 74.0 |
+| bias start-up, worst of four, us | 0.52 | 0.75 | 0.38 |
 | output common mode, V | 1.125 | 1.068 | 1.182 |
-| VCMA, V | 1.083 | 1.063 | 1.126 |
+| VCMA, V | 1.134 | 1.108 | 1.174 |
 
-Every row but the offset comes from `signoff sim signoff/stage.toml BENCH --corner CORNER --schematic` on the schematic with the output trim's end gates. The offset draws were run before the output trim's segments were narrowed from 1.41 to 0.69 um and before the end gates, and the trim branches carry no current at balance.
+Every row but the offset comes from `signoff sim signoff/stage.toml BENCH --corner CORNER --schematic` on the schematic with the pair sources and cascode gate at seven units and the trim's resistors at 10.195 and 32.95 um. The offset draws were run before the output trim's segments were narrowed from 1.41 to 0.69 um and before the end gates, and the trim branches carry no current at balance.
 
 The noise figure adds the sampling kT/C (32 array units a side) and the backend's (its hold capacitor over the gain squared), both at the corner's MIM value, to the amplifier's noise from 10 kHz up. The input capacitance (114, 112 and 121 fF a side on the first cut) is unchanged, because the pair has not changed. The output node now also carries the output trim's segments and the longer bleeds.
 

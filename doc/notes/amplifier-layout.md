@@ -14,9 +14,9 @@ The layout is drawn and wired by one Magic script, layout/residue_amplifier.tcl,
 | 8 and 9 | input pair as a cross-coupled quad over one deep n-well (MINNb and MINPb under MINPa and MINNa, so that each side's halves lie on a diagonal), cascodes either side |
 | 10 | loads, 18 units in strings P, N, N, P, P, N |
 | 11 | degeneration, 17 units in strings of 8, 1, 2, 1 and 5 |
-| 12 | degeneration trim, 60 units of 10.11 um, bits 0 to 3 of the sp side then bits 3 to 0 of the sn side, mirrored about the row's centre |
+| 12 | degeneration trim, 60 units of 10.195 um, bits 0 to 3 of the sp side then bits 3 to 0 of the sn side, mirrored about the row's centre |
 | 13 | degeneration trim switches |
-| 14 | output trim, 60 segments of 0.69 x 32.7 um in four strings, bits 0 to 3, then each bit's end gates and inverter, so that the branch ends reach their gates in the channel above the row |
+| 14 | output trim, 60 segments of 0.69 x 32.95 um in four strings, bits 0 to 3, then each bit's end gates and inverter, so that the branch ends reach their gates in the channel above the row |
 | 15 | OUTP bleed, 60 fingers of 20/4 |
 | 16 | band-limit MIM at the left end, next to the outputs' trunks, then the OUTN bleed |
 | 17 | target divider, 16 segments of 90 um |

@@ -8,8 +8,8 @@ Each trim bit now does both:
 
 | Part | Bit 0 to bit 3 | Switch |
 |---|---|---|
-| degeneration trim, added across the sources when the bit is high | 16 + 16, 8 + 8, 4 + 4, 2 + 2 units of 10.11 um | NMOS 2, 4, 8, 16/0.15 at the branch centre |
-| output trim, across the outputs, opened when the bit is high | 32, 16, 8, 4 segments of res_high_po_0p69, 32.7 um (about 16 kohm) | lvt transmission gates of 2, 4, 8, 16/0.35 (n and p) at both ends |
+| degeneration trim, added across the sources when the bit is high | 16 + 16, 8 + 8, 4 + 4, 2 + 2 units of 10.195 um | NMOS 2, 4, 8, 16/0.15 at the branch centre |
+| output trim, across the outputs, opened when the bit is high | 32, 16, 8, 4 segments of res_high_po_0p69, 32.95 um (about 16 kohm) | lvt transmission gates of 2, 4, 8, 16/0.35 (n and p) at both ends |
 
 The degeneration trim's switch sits where its branch is at common mode, so it carries no signal-dependent current worth mentioning. The output trim's gates sit at the outputs (see the note on settling at the held trim code). The switch widths are binary like the branch conductances, so that the on-resistance takes the same fraction from every bit (about 0.6% in the degeneration trim, under 2.5% in the output trim) and the binary weights hold at ss_cold. A fifth fixed degeneration branch (five units in series) puts the middle of the range at an amplifier gain of 4.2. The whole-stage trim at tt picks code 12 (4.013) on the extracted core, because the stage reads about 9% less than the amplifier's DC gain.
 
