@@ -26,12 +26,12 @@ All on the amplifier's schematic in the amplifier_dc rig at the three levels abo
 
 ## Fix
 
-The pair sources sit seven units up (about 0.37 V at tt, VCMA 1.10 to 1.18 V over the corners) and the cascode gate seven units above vcmref, with the trim's resistors at 10.195 and 32.95 um. Alone on its schematic the amplifier's gain moves by +1.6% and -1.3% at ss_cold over the hold levels above (+1.3% and -1.1% at tt and ff_hot). On the extracted core (`signoff sim` of gain_trim, amplifier_dc and amplifier_gain at each corner):
+The pair sources sit seven units up (about 0.37 V at tt, VCMA 1.10 to 1.18 V over the corners) and the cascode gate seven units above vcmref, with the trim's resistors at 10.195 and 32.95 um. Alone on its schematic the amplifier's gain moves by +1.6% and -1.3% at ss_cold over the hold levels above (+1.3% and -1.1% at tt and ff_hot). On the extracted core, in the CI run of commit 5f6a5af:
 
 | Corner | Code | 0.85 V | 0.9 V | 0.95 V | trim step, % | trim range, % | amplifier drift, % |
 |---|---|---|---|---|---|---|---|
-| tt | 12 | 3.945 | 3.992 | 4.051 | 1.093 | 8.10 | 0.34 |
-| ss_cold | 10 | 3.903 | 3.963 | 4.040 | 1.097 | 8.13 | 0.43 |
-| ff_hot | 15 | 3.967 | 4.013 | 4.072 | 1.081 | 8.01 | 0.47 |
+| tt | 12 | 3.945 | 3.992 | 4.052 | 1.094 | 8.11 | 0.34 |
+| ss_cold | 10 | 3.902 | 3.963 | 4.040 | 1.098 | 8.14 | 0.43 |
+| ff_hot | 15 | 3.968 | 4.014 | 4.072 | 1.082 | 8.02 | 0.47 |
 
-The whole-stage gain at ss_cold drifts 0.44% from its value at 27 C and 1.8 V (against 0.14% before). ff_hot now holds its gain at the top trim code. The input-referred offset did not move: 20 paired draws on the schematic, with the device order unchanged, gave a sigma of 1.233 mV before and 1.238 mV after.
+The whole-stage gain at ss_cold drifts 0.44% from its value at 27 C and 1.8 V (against 0.14% before), and ff_hot now holds its gain at the top trim code. The input-referred offset did not move with the circuit: 20 paired draws on the schematic, whose device order did not change, gave a sigma of 1.233 mV before and 1.238 mV after. Each layout change re-draws the extracted core's ten offset samples, which read -6.30 to 6.08 mV on the core with 10.21 and 33 um trim resistors and -3.21 to 3.43 mV on this one.
