@@ -1,4 +1,5 @@
-"""Largest voltage across any MOS or capacitor terminal pair of the stage, at full scale and 0.1 V past it."""
+"""Largest voltage across any MOS or capacitor terminal pair of the stage: a near-Nyquist sine at full scale and
+0.1 V past it, and full-scale steps that alternate every conversion."""
 
 import itertools
 import os
@@ -16,19 +17,33 @@ TERMINALS = (
 )
 GROUND = {"0", "gnd"}
 
-# full scale, and 0.1 V past it differentially
-CASES = (("full_scale", 0.4), ("over_range", 0.45))
+# (case, stimulus, amplitude a side): the sine at full scale and 0.1 V past it differentially, and full-scale
+# steps between conversions, as neighbouring pixels that differ deliver them
+CASES = (("full_scale", "sine", 0.4), ("over_range", "sine", 0.45), ("full_scale_steps", "steps", 0.4))
 
-STIMULUS = """
-* sine near Nyquist with the dither toggling every conversion
-vinp vinp_src 0 sin(0.9 {amplitude} {{31/(64*period)}} 0 0 {phase:.6f})
-vinn vinn_src 0 sin(0.9 -{amplitude} {{31/(64*period)}} 0 0 {phase:.6f})
-{dither}
+COMMON = """{dither}
 rdith2 dith_src dith2_src 1
 rdith1 dith_src dith1_src 1
 rdith0 dith_src dith0_src 1
 .param trim3=1 trim2=1 trim1=1 trim0=1
 """
+
+STIMULUS = """
+* sine near Nyquist with the dither toggling every conversion
+vinp vinp_src 0 sin(0.9 {amplitude} {{31/(64*period)}} 0 0 {phase:.6f})
+vinn vinn_src 0 sin(0.9 -{amplitude} {{31/(64*period)}} 0 0 {phase:.6f})
+""" + COMMON
+
+# the track phase starts 25.6 ns after each sampling edge; each step starts 1.5 ns into it, with 2 ns edges at
+# the source, and the input alternates between -0.8 and +0.8 V differentially from one conversion to the next
+TRACK_START = 25.6e-9
+STEP_DELAY = 1.5e-9
+STEP_EDGE = 2e-9
+STEPS = """
+* full-scale steps that alternate every conversion, with the dither toggling every conversion
+vinp vinp_src 0 pulse({low} {high} {{tfirst+{delay_ns:g}n}} {edge_ns:g}n {edge_ns:g}n {{period-{edge_ns:g}n}} {{2*period}})
+vinn vinn_src 0 pulse({high} {low} {{tfirst+{delay_ns:g}n}} {edge_ns:g}n {edge_ns:g}n {{period-{edge_ns:g}n}} {{2*period}})
+""" + COMMON
 DITHER = "vdith dith_src 0 pulse({vdd} 0 {tfirst+30n} 100p 100p {50n-100p} 100n)"
 # the same edges from 10 ns on, for a deck that starts a whole number of dither periods into the record
 DITHER_SHIFTED = "vdith dith_src 0 pulse(0 {vdd} 10n 100p 100p {50n-100p} 100n)"
@@ -43,11 +58,13 @@ write {name}.raw
 .end
 """
 
-# each 430 ns record is read in windows, one deck each, side by side; a later deck starts WARM_UP before
-# its window, on the same clock and dither phase, so that its bootstrap capacitors, backend holds and
-# residue have been through one boosted sample before the window opens
+# each 430 ns record of the sine is read in windows, one deck each, side by side; a later deck starts WARM_UP
+# before its window, on the same clock, dither and step phase, so that its bootstrap capacitors, backend holds
+# and residue have been through one boosted sample before the window opens. The steps repeat every two
+# conversions, so one 260 ns deck (five conversions) covers them.
 RECORD = 430e-9
 WINDOWS = (0.0, 260e-9, RECORD)
+WINDOWS_OF = {"sine": WINDOWS, "steps": WINDOWS[:2]}
 WARM_UP = 60e-9
 DITHER_PERIOD = 100e-9
 FREQUENCY = 31 / (64 * 50e-9)
@@ -205,12 +222,25 @@ def windows(edges=WINDOWS, warm_up=WARM_UP, period=DITHER_PERIOD):
     return plan
 
 
-def stress_deck(text, name, amplitude, shift, stop):
-    phase = (360.0 * FREQUENCY * shift) % 360.0
+def stimulus(kind, amplitude, shift):
+    """The input and dither sources of one deck that starts shift into the record."""
     dither = DITHER if shift == 0 else DITHER_SHIFTED
+    if kind == "sine":
+        phase = (360.0 * FREQUENCY * shift) % 360.0
+        return STIMULUS.format(amplitude=amplitude, phase=phase, dither=dither)
+    if kind == "steps":
+        turns = shift / DITHER_PERIOD
+        if abs(turns - round(turns)) > 1e-6:
+            raise MeasurementError("a step deck must start a whole number of step periods into the record")
+        return STEPS.format(low=round(0.9 - amplitude, 6), high=round(0.9 + amplitude, 6),
+                            delay_ns=round((TRACK_START + STEP_DELAY) * 1e9, 6),
+                            edge_ns=round(STEP_EDGE * 1e9, 6), dither=dither)
+    raise MeasurementError(f"unknown stress stimulus {kind}")
+
+
+def stress_deck(text, name, amplitude, shift, stop, kind="sine"):
     return (f"stress: {name} run for terminal-pair voltages\n" + spice.header() + text
-            + STIMULUS.format(amplitude=amplitude, phase=phase, dither=dither)
-            + CONTROL.format(name=name, stop=stop * 1e9))
+            + stimulus(kind, amplitude, shift) + CONTROL.format(name=name, stop=stop * 1e9))
 
 
 def window_of(record, start, stop):
@@ -224,20 +254,20 @@ def window_of(record, start, stop):
 
 def report():
     text = spice.netlist("benches/fixtures.spice", "benches/stage_rig.spice", "benches/stage_clocks.spice")
-    plan = windows()
+    plans = {kind: windows(edges) for kind, edges in WINDOWS_OF.items()}
     decks = []
-    for case, amplitude in CASES:
-        for index, (shift, _, stop) in enumerate(plan):
+    for case, kind, amplitude in CASES:
+        for index, (shift, _, stop) in enumerate(plans[kind]):
             name = f"{case}_{index}"
-            decks.append((stress_deck(text, name, amplitude, shift, stop), name))
+            decks.append((stress_deck(text, name, amplitude, shift, stop, kind), name))
     folder = spice.run_many(decks)
     subcircuits, top = parse(text)
     found = devices(subcircuits, top, "xstage")
     results = []
-    for case, _ in CASES:
+    for case, kind, _ in CASES:
         blocks = {}
         worst = (-1.0, None)
-        for index, (_, start, stop) in enumerate(plan):
+        for index, (_, start, stop) in enumerate(plans[kind]):
             record = window_of(read_raw(os.path.join(folder, f"{case}_{index}.raw")), start, stop)
             value, where = worst_pair(found, record, blocks)
             if value > worst[0]:
@@ -248,7 +278,7 @@ def report():
         emit(f"{case}_max_terminal_v", worst[0])
         results.append((case, worst[0], worst[1]))
     case, value, where = worst_case(results)
-    print(f"# worst of both: {case}, {where}")
+    print(f"# worst of all cases: {case}, {where}")
     emit("devices_checked", len(found))
     emit("max_terminal_v", value)
 

@@ -2,8 +2,10 @@ import numpy as np
 import pytest
 
 from measure.records import MeasurementError
-from measure.stress import (CASES, DITHER, STIMULUS, WARM_UP, devices, parse, stress_deck, window_of, windows,
-                            worst_case, worst_pair)
+import re
+
+from measure.stress import (CASES, DITHER, STIMULUS, WARM_UP, WINDOWS_OF, devices, parse, stimulus, stress_deck,
+                            window_of, windows, worst_case, worst_pair)
 
 NETLIST = """
 .subckt boot VDD VSS IN G
@@ -91,7 +93,7 @@ def test_no_case_fails():
 
 
 def test_over_range_stimulus_is_past_full_scale():
-    amplitudes = dict(CASES)
+    amplitudes = {case: amplitude for case, _, amplitude in CASES}
     assert 2 * amplitudes["full_scale"] == pytest.approx(0.8)
     assert 2 * amplitudes["over_range"] == pytest.approx(0.9)
     text = STIMULUS.format(amplitude=amplitudes["over_range"], phase=0.0, dither=DITHER)
@@ -132,3 +134,72 @@ def test_window_reads_only_inside_and_a_short_record_fails():
     assert list(inside["v(a)"]) == [6.0, 7.0, 8.0, 9.0, 10.0]
     with pytest.raises(MeasurementError):
         window_of(record, 60e-9, 120e-9)
+
+
+# the stage clocks' parameters: a sampling edge at 30 ns and every 50 ns after it
+CLOCKS = {"tfirst": 30e-9, "period": 50e-9}
+
+
+def pulse_of(text, source):
+    """A pulse source's (v1, v2, delay, rise, fall, width, period) from a deck's text, its expressions evaluated."""
+    match = re.search(rf"^{source} \S+ 0 pulse\((.*)\)$", text, re.M)
+    assert match, f"no pulse source {source}"
+    values = []
+    for word in re.findall(r"\{[^}]*\}|\S+", match.group(1)):
+        expression = re.sub(r"(\d)n\b", r"\1e-9", word.strip("{}"))
+        values.append(float(eval(expression, {}, dict(CLOCKS))))
+    return values
+
+
+def pulse_at(pulse, time):
+    low, high, delay, rise, fall, width, period = pulse
+    if time < delay:
+        return low
+    phase = (time - delay) % period
+    if phase < rise:
+        return low + (high - low) * phase / rise
+    if phase < rise + width:
+        return high
+    if phase < rise + width + fall:
+        return high - (high - low) * (phase - rise - width) / fall
+    return low
+
+
+def test_steps_alternate_full_scale_every_conversion():
+    text = stimulus("steps", 0.4, 0.0)
+    vinp, vinn = pulse_of(text, "vinp"), pulse_of(text, "vinn")
+    sampling = [30e-9 + k * 50e-9 for k in range(5)]
+    differential = [pulse_at(vinp, time) - pulse_at(vinn, time) for time in sampling]
+    assert differential == pytest.approx([-0.8, 0.8, -0.8, 0.8, -0.8])
+    common = [(pulse_at(vinp, time) + pulse_at(vinn, time)) / 2 for time in sampling]
+    assert common == pytest.approx([0.9] * 5)
+
+
+def test_steps_start_early_in_the_track_phase_with_2ns_edges():
+    vinp = pulse_of(stimulus("steps", 0.4, 0.0), "vinp")
+    # the track phase of the first conversion starts 25.6 ns after its sampling edge at 30 ns
+    assert vinp[2] == pytest.approx(57.1e-9)
+    assert vinp[3] == pytest.approx(2e-9) and vinp[4] == pytest.approx(2e-9)
+    # half-way up the first edge, and settled 1 ns after it ends
+    assert pulse_at(vinp, 58.1e-9) == pytest.approx(0.9)
+    assert pulse_at(vinp, 60.1e-9) == pytest.approx(1.3)
+    # the next step, one conversion later, goes the other way
+    assert pulse_at(vinp, 106.0e-9) == pytest.approx(1.3)
+    assert pulse_at(vinp, 110.1e-9) == pytest.approx(0.5)
+
+
+def test_steps_keep_their_phase_in_a_later_deck():
+    assert stimulus("steps", 0.4, 200e-9).split("vdith")[0] == stimulus("steps", 0.4, 0.0).split("vdith")[0]
+    with pytest.raises(MeasurementError):
+        stimulus("steps", 0.4, 150e-9)
+
+
+def test_unknown_stimulus_fails():
+    with pytest.raises(MeasurementError):
+        stimulus("chirp", 0.4, 0.0)
+
+
+def test_every_case_has_windows():
+    for case, kind, _ in CASES:
+        assert windows(WINDOWS_OF[kind])
+    assert [kind for _, kind, _ in CASES].count("steps") == 1
