@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases by hand and in small numpy experiments, without circuit simulation, and reported only faults that they could show. A second reading of the plan against the specification added rows 14 to 17. Rows 18 to 20 were found by the first whole-stage runs. Rows 21 to 25 come from a separate review pass made here, with no part in the design, of the changes to the architecture (the VCMA driver, the bootstrapped top-plate reset, the preamplifier ahead of the comparator latch and the delayed array clocks). It worked the cases by hand and with short simulations of the schematic netlists, not with whole-stage runs. Rows 26 to 40 come from a review of the landed stage, which read the netlists, benches and measurements, ran a clean-clone CI and the crossings, and read the waveforms of ``function_steps`` at tt, and from the work that fixed its findings. Rows 41 to 45 come from a separate review pass made here, with no part in the design, of the changes in rows 26 to 40, which worked the cases by hand and with short simulations of the schematic netlists. Rows 46 to 50 were found while drawing and extracting the amplifier's core and while shortening and refining the benches. Row 51 was found by the stage benches on the extracted core. Rows 52 to 54 come from a separate review pass made here, with no part in the design, of a strobe buffer ahead of the comparators (since taken out) and of the merged extraction, which read the changes, ran short simulations of a reduced deck and replayed the aperture bench's records. Rows 55 and 56 were found by the stage benches at the held trim code and at the ends of the input common-mode range. Each row gives the failing case, its severity, the fix that the design carries, and the specification row or run that shows it closed. A row marked pending is listed in ``signoff/pending`` until the part that covers it is built.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases by hand and in small numpy experiments, without circuit simulation, and reported only faults that they could show. A second reading of the plan against the specification added rows 14 to 17. Rows 18 to 20 were found by the first whole-stage runs. Rows 21 to 25 come from a separate review pass made here, with no part in the design, of the changes to the architecture (the VCMA driver, the bootstrapped top-plate reset, the preamplifier ahead of the comparator latch and the delayed array clocks). It worked the cases by hand and with short simulations of the schematic netlists, not with whole-stage runs. Rows 26 to 40 come from a review of the landed stage, which read the netlists, benches and measurements, ran a clean-clone CI and the crossings, and read the waveforms of ``function_steps`` at tt, and from the work that fixed its findings. Rows 41 to 45 come from a separate review pass made here, with no part in the design, of the changes in rows 26 to 40, which worked the cases by hand and with short simulations of the schematic netlists. Rows 46 to 50 were found while drawing and extracting the amplifier's core and while shortening and refining the benches. Row 51 was found by the stage benches on the extracted core. Rows 52 to 54 come from a separate review pass made here, with no part in the design, of a strobe buffer ahead of the comparators (since taken out) and of the merged extraction, which read the changes, ran short simulations of a reduced deck and replayed the aperture bench's records. Rows 55 to 57 were found by the stage benches at the held trim code, at the ends of the input common-mode range and on full-scale input steps. Each row gives the failing case, its severity, the fix that the design carries, and the specification row or run that shows it closed. A row marked pending is listed in ``signoff/pending`` until the part that covers it is built.
 
 .. list-table::
    :header-rows: 1
@@ -292,3 +292,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - serious
      - Pair sources and cascode gate one resistor unit higher; trim resistors about 0.8% longer.
      - ``residue_gain_low_common_mode``, ``residue_gain_high_common_mode``
+   * - 57
+     - Full-scale steps left comparator 1's cp on its cascode alone (2.050 V, ff_hot); the samplers' late and trkd reached 2.089 V at ss, 1.89 V, -20 C.
+     - serious
+     - 1/1 bleeds on cp and cn; 2/1 gate loads on late and trkd.
+     - ``overstress``, ``overstress_slow_cold_high_supply`` (pending)
