@@ -653,41 +653,3 @@ C {devices/lab_pin.sym} 3320 1920 0 0 {name=l5049 sig_type=std_logic lab=trk_lat
 C {devices/lab_pin.sym} 3360 1920 2 0 {name=l5050 sig_type=std_logic lab=VSS}
 T {gate load of about 35 ff: adds to the hold-back and keeps the buffer output from overshooting the rail on its fast input edge} 3300 2000 0 0 0.2 0.2 {}
 C {devices/opin.sym} -200 560 0 0 {name=p15 lab=TRACKING}
-C {sky130_fd_pr/nfet_01v8.sym} 3340 2200 0 0 {name=Mloadtrkd
-L=1
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3360 2170 2 0 {name=l_Mloadtrkd_d sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3360 2230 2 0 {name=l_Mloadtrkd_s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3320 2200 0 0 {name=l_Mloadtrkd_g sig_type=std_logic lab=trkd}
-C {devices/lab_pin.sym} 3360 2200 2 0 {name=l_Mloadtrkd_b sig_type=std_logic lab=VSS}
-T {gate load of about 17 ff on trkd: the buf_1 that drives only a nor2 input undershot vss by 0.17 v on the cks edge} 3300 2280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3340 2480 0 0 {name=Mloadlate
-L=1
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3360 2450 2 0 {name=l_Mloadlate_d sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3360 2510 2 0 {name=l_Mloadlate_s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3320 2480 0 0 {name=l_Mloadlate_g sig_type=std_logic lab=late}
-C {devices/lab_pin.sym} 3360 2480 2 0 {name=l_Mloadlate_b sig_type=std_logic lab=VSS}
-T {gate load of about 17 ff on late: the inv_1 that drives only a nand2 input overshot vdd by 0.17 v at the first sampling edge} 3300 2560 0 0 0.2 0.2 {}

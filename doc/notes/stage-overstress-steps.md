@@ -13,21 +13,16 @@ In comparators 1 and 6 the preamplifier node cp (or cn) joins the drains of one 
 
 In the samplers, trkd (a buf_1 that drives one nor2 input) and late (an inv_1 that drives one nand2 input) drive almost nothing, so the fast clock edge at the cold, high-supply crossing couples through the output devices' overlap and carries them 0.14 to 0.2 V past the rails.
 
-## Fixes
+## Fix
 
-| Where | Change | Figure after |
+Every comparator has a 1/1 nfet on its tail bias from cp and from cn to VSS, about 1 uA at ff_hot, so that the node always carries current through its cascode. In a comparator-alone deck on the steps at ff_hot, cn peaks at 1.51 V instead of 2.05 V, and the whole stage's worst pair at ff_hot goes back to the samplers' trkd against dis (about 1.979 V, as with the sine).
+
+## Attempts at the crossing, none kept
+
+| Attempt | ss, 1.89 V, -20 C | Why it is not in the design |
 |---|---|---|
-| every comparator | a 1/1 nfet on the tail bias from cp and from cn to VSS, about 1 uA at ff_hot, so the node always carries current through its cascode | cn at most 1.51 V on the steps at ff_hot in a comparator-alone deck (2.05 V before) |
-| both samplers | 2/1 nfet gate loads (about 17 fF) on trkd and late | late at most 1.953 V, VDD to trkd 1.963 V at ss, 1.89 V, -20 C |
+| 2/1 nfet gate loads (about 17 fF) on the samplers' late and trkd | 2.046 V: late at most 1.953 V and VDD to trkd 1.963 V, the worst now the sampler's xtrkl (a buf_1 from trk to trk_late, its inner node 0.15 V below VSS against a high output, 2.045 V), the arrays' release gate (ckt_late to ttrk, 2.018 V) and the comparators' strobe inverter (ckn, 2.015 V) | CI of 88770a9: array_float at ss_cold 1.254 ns against the listed 1.137 ns (over a tenth worse, from the load on trkd, which delays the discharge) and switch_ron_flatness at ss_cold 10.16% against 10% (from the load on late, which delays the bottom plate's release; the late load alone gave 10.157%) |
+| the same, with about 28 kohm of res_high_po_0p35 ahead of xtrkl and a 2/1 gate load on each comparator's ckn | 2.027 V at the arrays' release gate | the arrays' ttrk at ff_hot rose from 1.972 to 1.993 V |
+| the gate load on late alone | 2.046 V | switch_ron_flatness at ss_cold 10.157% |
 
-## Attempts at the crossing
-
-With those fixes `signoff sim` of stress reads 1.973 V at ff_hot (the arrays' ttrk, 1.972 V, with the steps) and 2.046 V at ss, 1.89 V and -20 C. The clock edges at that crossing are fast enough that other lightly loaded kit-cell nodes pass the rails:
-
-| Node | Worst pair |
-|---|---|
-| sampler's xtrkl, a buf_1 from trk to trk_late | 2.045 V, its inner node 0.15 V below VSS against a high output, on the fast fall of trk |
-| arrays' release gate | 2.018 V, ckt_late to ttrk (xmtrelgn) |
-| comparators' strobe inverter | 2.015 V, ckn to VSS (xmbufan) |
-
-A second attempt put about 28 kohm of res_high_po_0p35 ahead of xtrkl and a 2/1 nfet gate load on each comparator's ckn: the crossing read 2.027 V (the release gate; the comparators 1.985 V, the samplers 1.990 V), but the arrays' ttrk at ff_hot rose from 1.972 to 1.993 V and broke the row overstress there, so it is not in the design. The release gate's node ttrk also sets when the top-plate reset lets go, so a load on it would move the arrays' sampling instant (sampling_skew) and the start-to-discharge gap (break_before_make); it was not tried. The row overstress_slow_cold_high_supply stays in `signoff/pending` at 2.046 V.
+The same CI run moved sampling_skew from -120, -129 and -120 ps to -55, -99 and -77 ps at tt, ss_cold and ff_hot: the sampler's discharge, delayed by the load on trkd, let the comparators' effective instant move towards the array's. The row overstress_slow_cold_high_supply stays in `signoff/pending` at 2.089 V, the sampler's late.
