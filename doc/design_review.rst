@@ -295,5 +295,5 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - 57
      - Full-scale steps left comparator 1's cp on its cascode alone (2.050 V, ff_hot); the samplers' late and trkd reached 2.089 V at ss, 1.89 V, -20 C.
      - serious
-     - 1/1 bleeds on cp and cn; the samplers' nodes stay open after three attempts.
+     - None yet: a cp bleed upset a threshold run; three sampler attempts failed other rows.
      - ``overstress``, ``overstress_slow_cold_high_supply`` (pending)

@@ -1196,41 +1196,3 @@ C {devices/capa.sym} 6400 2600 0 0 {name=Cwnby m=1 value=3f footprint=1206 devic
 C {devices/lab_pin.sym} 6400 2570 0 0 {name=l1106 sig_type=std_logic lab=nby}
 C {devices/lab_pin.sym} 6400 2630 0 0 {name=l1107 sig_type=std_logic lab=VSS}
 T {as cwnbx} 6460 2610 0 0 0.2 0.2 {}
-T {bleed: about 1 ua at ff_hot from cp to vss, so that cp is never left on the cascode alone when a full-scale input cuts off both devices on it; 1/1 for a small current} 870 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=Mblp
-L=1
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 1570 0 1 {name=l_Mblp_d sig_type=std_logic lab=cp}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l_Mblp_g sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 820 1630 0 1 {name=l_Mblp_s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 1600 0 1 {name=l_Mblp_b sig_type=std_logic lab=VSS}
-T {as mblp, on cn} 870 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=Mbln
-L=1
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 1770 0 1 {name=l_Mbln_d sig_type=std_logic lab=cn}
-C {devices/lab_pin.sym} 780 1800 0 0 {name=l_Mbln_g sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 820 1830 0 1 {name=l_Mbln_s sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 1800 0 1 {name=l_Mbln_b sig_type=std_logic lab=VSS}

@@ -23,7 +23,6 @@ The preamplifier has one pair per side. One pair compares INP with REFP and the 
 | preamplifier tails | nfet_01v8 self-cascodes, two, mirrored five to one | 240/1 um over 40/4 um |
 | bias | res_high_po_0p35, 80 um and 380 um from VDD, vcas at their junction, 2/2 um nmos decoupling, reference 48/1 um over 8/4 um | |
 | cascodes | nfet_01v8_lvt | 4/0.15 um |
-| preamplifier node bleeds | nfet_01v8 on the tail bias, from cp and from cn to VSS, about 1 uA at ff_hot, so that a full-scale input never leaves either node on its cascode alone (see the note on overstress on full-scale steps) | 1/1 um |
 | loads | res_high_po_0p35 | 36 um |
 | latch tail switch | nfet_01v8 | 2/0.15 um |
 | latch inputs | nfet_01v8 | 1/0.15 um |
