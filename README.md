@@ -44,7 +44,7 @@ The table below is written by `python3 doc/results.py build/signoff/stage` from 
 | function_typical | at most 20 mV | 5.708 |  |  | met |
 | function | at most 20 mV | 8.429 | 6.497 | 12.66 | met |
 | residue_range | at most 0.8 V | 0.6424 | 0.6484 | 0.6274 | met |
-| overstress | at most 1.98 V | 1.953 | 1.95 | 1.979 | met |
+| overstress | at most 1.98 V | 1.953 | 1.95 | 2.05 | missed, pending |
 | output_cm_loop | at least 60 degrees | 86.38 | 86.74 | 86.29 | met |
 | bias_startup | at most 5 us | 0.5714 | 0.8257 | 0.4154 | met |
 | sndr | at least 56 dB |  |  |  | not built, pending |
@@ -67,6 +67,7 @@ The table below is written by `python3 doc/results.py build/signoff/stage` from 
 | dither_polarity | at most 0 | 0 | 0 | 0 | met |
 | dither_weights | at most 0 | 0 | 0 | 0 | met |
 | residue_range_sine | at most 0.8 V | 0.4591 |  |  | met |
+| overstress_slow_cold_high_supply | at most 1.98 V |  | 2.089 |  | missed, pending |
 | sampling_skew | -100 to 100 ps | -120.3 | -129.3 | -119.8 | missed, pending |
 | gain_drift | at most 0.5 % | 0 | 0.4421 | 0.005569 | met |
 | residue_gain_low_common_mode | 3.88 to 4.12 V/V | 3.945 | 3.902 | 3.968 | met |
@@ -86,7 +87,7 @@ The table below is written by `python3 doc/results.py build/signoff/stage` from 
 | dither_step_error | at most 0.2 % | 0.3767 to 0.7264 |  |  | missed, pending |
 | threshold_common_mode | at most 5 mV | 2 | 2 | 1 | met |
 
-Run: `.ci/run` on a clean clone of commit 43f58b8 with an empty HOME, 2026-12-22, signoff 1.6c (`signoff run` on `signoff/residue_amplifier.toml` and `signoff/stage.toml`, the residue amplifier extracted from its layout with its parallel fingers merged, the other cells on their schematics). The amplifier's configuration ended `SIGNOFF PASS` and the stage's `SIGNOFF OPEN`, and the run took 1861 s of wall time on 8 cores, 1705 s of it in the stage's spec check and 97 s in its fault check, against an aim of 30 minutes. Both configurations' lock checks passed. The settling figure is at trim code 10, the code that the 27 C, 1.8 V trim picks on the slow process, and the residue_gain figures are at codes 12, 10 and 15 at 0.9 V of input common mode, which the two common-mode rows hold at 0.85 and 0.95 V. The amplifier_offset row is the mean plus or minus 3 sigma of ten mismatch samples at tt, which every change to the drawn core re-draws (see the open item in `signoff/pending`). The stretch rows are printed by signoff and gate nothing. The noise figures are at 85 C at each process and supply. The rows of the model, the estimator and the flow are not built yet, and they, the model and logic faults and the open design items are listed in `signoff/pending`.
+Run: `.ci/run` on a clean clone of commit 4ba6490 with an empty HOME, 2026-12-23, signoff 1.6c (`signoff run` on `signoff/residue_amplifier.toml` and `signoff/stage.toml`, the residue amplifier extracted from its layout with its parallel fingers merged, the other cells on their schematics). The amplifier's configuration ended `SIGNOFF PASS` and the stage's `SIGNOFF OPEN`, and the run took 1944 s of wall time on 8 cores, against an aim of 30 minutes. Both configurations' lock checks passed. The settling figure is at trim code 10, the code that the 27 C, 1.8 V trim picks on the slow process, and the residue_gain figures are at codes 12, 10 and 15 at 0.9 V of input common mode, which the two common-mode rows hold at 0.85 and 0.95 V. The amplifier_offset row is the mean plus or minus 3 sigma of ten mismatch samples at tt, which every change to the drawn core re-draws (see the open item in `signoff/pending`). The stretch rows are printed by signoff and gate nothing. The noise figures are at 85 C at each process and supply. The rows of the model, the estimator and the flow are not built yet, and they, the model and logic faults and the open design items are listed in `signoff/pending`.
 
 ## Drawn core
 
