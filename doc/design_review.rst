@@ -293,7 +293,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Pair sources and cascode gate one resistor unit higher; trim resistors about 0.8% longer.
      - ``residue_gain_low_common_mode``, ``residue_gain_high_common_mode``
    * - 57
-     - Full-scale steps left comparator 1's cp on its cascode alone (2.050 V, ff_hot); the samplers' late and trkd reached 2.089 V at ss, 1.89 V, -20 C.
+     - Full-scale steps left comparator 1's cp on its cascode alone (2.050 V, ff_hot); light logic nodes overshot at ss, 1.89 V, -20 C (2.089 V).
      - serious
-     - None yet: a cp bleed upset a threshold run; three sampler attempts failed other rows.
+     - A cp-cn tie and a ckn load; late and xtrkl on stronger cells. The crossing stays pending at 2.092 V.
      - ``overstress``, ``overstress_slow_cold_high_supply`` (pending)

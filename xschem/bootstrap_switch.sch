@@ -475,10 +475,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 820 1600 0 0 {name=Clate model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 820 1570 0 0 {name=l5004 sig_type=std_logic lab=late_b}
 C {devices/lab_pin.sym} 820 1630 0 0 {name=l5005 sig_type=std_logic lab=VSS}
 T {about 35 ff} 780 1680 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1240 1600 0 0 {name=x4b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_4.sym} 1240 1600 0 0 {name=x4b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1200 1600 0 0 {name=l5006 sig_type=std_logic lab=late_b}
 C {devices/lab_pin.sym} 1280 1600 2 0 {name=l5007 sig_type=std_logic lab=late}
-T {delayed cks, holds the capacitor ground through the gate charge} 1200 1680 0 0 0.2 0.2 {}
+T {delayed cks, holds the capacitor ground through the gate charge; inv_4, because hold rises while the slow late_b holds this inverter at its trip point, and an inv_1 let that edge lift late 0.2 v past vdd at ss, 1.89 v, -20 c} 1200 1680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 1600 0 0 {name=Msensen
 L=0.15
 W=2
@@ -572,10 +572,10 @@ C {sky130_stdcells/inv_1.sym} 1240 1920 0 0 {name=xcksb VGND=VSS VNB=VSS VPB=VDD
 C {devices/lab_pin.sym} 1200 1920 0 0 {name=l5031 sig_type=std_logic lab=CKS}
 C {devices/lab_pin.sym} 1280 1920 2 0 {name=l5032 sig_type=std_logic lab=cks_b}
 T {clock inverse for the release gate} 1200 2000 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_1.sym} 1660 1920 0 0 {name=xtrkl VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/buf_2.sym} 1660 1920 0 0 {name=xtrkl VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1620 1920 0 0 {name=l5033 sig_type=std_logic lab=trk}
 C {devices/lab_pin.sym} 1700 1920 2 0 {name=l5034 sig_type=std_logic lab=trk_late}
-T {holds the boost start back one stage, so the reference switches of the array have let go first} 1620 2000 0 0 0.2 0.2 {}
+T {holds the boost start back one stage, so the reference switches of the array have let go first; a buf_2, whose small first stage into its larger second one kept the inner node within the rails, where a buf_1 lifted it 0.09 v past vdd at ff_hot} 1620 2000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 1920 0 0 {name=Mrelgn
 L=0.15
 W=0.42
@@ -635,7 +635,7 @@ C {devices/lab_pin.sym} 2940 1920 2 0 {name=l5046 sig_type=std_logic lab=VSS}
 T {pulls the release low one stage after cks falls, ahead of the discharge} 2880 2000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 1920 0 0 {name=Mloadtrk
 L=1
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -651,5 +651,5 @@ C {devices/lab_pin.sym} 3360 1890 2 0 {name=l5047 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3360 1950 2 0 {name=l5048 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3320 1920 0 0 {name=l5049 sig_type=std_logic lab=trk_late}
 C {devices/lab_pin.sym} 3360 1920 2 0 {name=l5050 sig_type=std_logic lab=VSS}
-T {gate load of about 35 ff: adds to the hold-back and keeps the buffer output from overshooting the rail on its fast input edge} 3300 2000 0 0 0.2 0.2 {}
+T {gate load of about 70 ff: adds to the hold-back, set so that the buf_2 releases the boost when the buf_1 with half the load did, and keeps the buffer output from overshooting the rail on its fast input edge} 3300 2000 0 0 0.2 0.2 {}
 C {devices/opin.sym} -200 560 0 0 {name=p15 lab=TRACKING}

@@ -235,6 +235,15 @@ C {devices/lab_pin.sym} 800 770 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 830 0 0 {name=l48 sig_type=std_logic lab=pre_p}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l49 sig_type=std_logic lab=VSS}
 T {load, 36 um of 0.35 um poly: a gain of about 5, its lag set against the strobe delay} 870 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 800 0 0 {name=Rtie
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 770 0 0 {name=l1108 sig_type=std_logic lab=cp}
+C {devices/lab_pin.sym} 0 830 0 0 {name=l1109 sig_type=std_logic lab=cn}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l1110 sig_type=std_logic lab=VSS}
+T {ties cp to cn, about 370 kohm: a full-scale input leaves one of them with no current, and this keeps it on its cascode, so the input's edge cannot lift it past vdd; costs about 3% of the preamplifier gain} 70 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 1000 0 0 {name=Rloadn
 L=36
 model=res_high_po_0p35
@@ -566,6 +575,25 @@ C {devices/lab_pin.sym} 2380 1000 0 0 {name=l120 sig_type=std_logic lab=ckd}
 C {devices/lab_pin.sym} 2420 1030 0 1 {name=l121 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2420 1000 0 1 {name=l122 sig_type=std_logic lab=VSS}
 T {strobe delay capacitor} 2470 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=Mcapckn
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 1170 0 1 {name=l1111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l1112 sig_type=std_logic lab=ckn}
+C {devices/lab_pin.sym} 2420 1230 0 1 {name=l1113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 1200 0 1 {name=l1114 sig_type=std_logic lab=VSS}
+T {gate load on ckn, about 36 ff: it delays the strobe, which puts the instant back where it was before rtie made the comparators read the input about 30 ps earlier, and damps the clock edge that lifted ckn 0.12 v past vdd at ss, 1.89 v, -20 c} 2470 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=Mbufbn
 L=0.15
 W=2

@@ -17,7 +17,7 @@ The remaining excess came from fast edges alone: the testbench's dither drivers 
 | sampler's and array's hold delays (dlygate4sd3_1) | kit delay cell | res_high_po_0p35 into a MIM between two inverters |
 | stage's array clocks (clkdlybuf4s15_1) | kit delay cell | res_high_po_0p35 into a MIM ahead of inv_2 and inv_4 |
 | array's DITH inputs | straight onto an inverter and the nand4 gates | 28 kohm of res_high_po_0p35 first |
-| end-code and release buffer outputs | nearly unloaded | nfet gate loads of 17 to 35 fF |
+| end-code and release buffer outputs | nearly unloaded | nfet gate loads of 17 to 70 fF |
 
 The sampler's hold stack (nand2_2 of the delayed clock and TRACKING) keeps the delayed clock, which falls last at every corner, on the device next to the output.
 
