@@ -23,7 +23,7 @@ An earlier attempt, a 1/1 nfet on the tail bias from cp and from cn to VSS (abou
 
 ## The samplers' late and xtrkl
 
-x4b is now an inv_4, which holds late while it sits near its trip point: in the stress deck at the crossing, late peaks at 1.96 V instead of 2.09 V, hold falling 52 ps earlier at track start and the sampling edge unchanged. `signoff sim` at ss_cold read switch_ron_flatness 9.861% (9.909% before) and array_float 1.137 ns. The inv_4's extra devices shift the order of the kit's mismatch draws, so dither_step_error at tt read 0.433 to 0.786% over its 10 samples against 0.377 to 0.726%; without mismatch the same deck gives 0.5823% with the inv_4 and 0.5824% with the inv_1.
+x4b is now an inv_4, which holds late while it sits near its trip point: in the stress deck at the crossing, late peaks at 1.96 V instead of 2.09 V, hold falling 52 ps earlier at track start and the sampling edge unchanged. `signoff sim` at ss_cold read switch_ron_flatness 9.861% (9.909% before) and array_float 1.137 ns. The inv_4's extra devices, and the buf_2's below, shift the order of the kit's mismatch draws, so dither_step_error at tt read 0.360 to 0.800% over its 10 samples in the CI of d4e5a60 (mean 0.519%) against 0.377 to 0.726% (mean 0.529%) in that of 4ba6490; without mismatch, sample 1's deck of that CI gives 0.5821%, and 0.5824% with the inv_1, the buf_1 and its 4/1 load put back.
 
 With the comparators' ckn load in, stress at ff_hot read 1.981 V at the inner node of the sampler's xtrkl, a buf_1 from trk to trk_late, which a fast trk edge lifted past VDD. xtrkl is now a buf_2, whose small first stage drives a larger second one, and its gate load on trk_late is 8/1 um instead of 4/1 um, so that the boost's release at track start comes within 4 ps of where it was (a stress deck at ff_hot; with the old load it came 77 ps earlier). `signoff sim` then read break_before_make 0.0120 ns at ff_hot (0.0130 ns before), array_float 1.136 ns and switch_ron_flatness 9.863% at ss_cold.
 
