@@ -36,12 +36,12 @@ With all of this, `signoff sim` of stress reads 1.943, 1.889 and 1.977 V at tt, 
 | 2/1 nfet gate loads (about 17 fF) on the samplers' late and trkd | 2.046 V: late at most 1.953 V and VDD to trkd 1.963 V | CI of 88770a9: array_float at ss_cold 1.254 ns against the listed 1.137 ns (over a tenth worse, from the load on trkd, which delays the discharge) and switch_ron_flatness at ss_cold 10.16% against 10% (from the load on late) |
 | the same, with about 28 kohm of res_high_po_0p35 ahead of xtrkl and a 2/1 gate load on each comparator's ckn | 2.027 V at the arrays' release gate | the arrays' ttrk at ff_hot rose from 1.972 to 1.993 V |
 | the gate load on late alone | 2.046 V | switch_ron_flatness at ss_cold 10.157% |
-| late on the nand2_2's lower input, so that hold's edge reaches it through the pfets alone | 2.146 V; late 1.907 V in a 60 ns deck | the nand's inner node, now floating while late falls, went below ground against a high hold: 2.052 V at tt and 2.145 V at ff_hot |
+| late on the nand2_2's lower input, so that hold's edge reaches it through the pfets alone | 2.146 V; late 1.907 V in a 60 ns deck | the pair from hold to the nand's inner node: 2.052 V at tt and 2.145 V at ff_hot |
 | trkd on the nor2_1's upper input | 2.365 V; in a 60 ns deck VDD to trkd 1.983 V instead of 2.033 V, the discharge 30 ps later | the nor's inner pfet node against dis: 2.175 V at ss_cold and 2.249 V at ff_hot; array_float at ss_cold 1.147 ns |
 | x4b an inv_4 | 2.046 V | kept (above) |
 | a 4/1 um gate load on each comparator's ckn, with the tie | 2.092 V; the comparators' worst pair 2.001 V (CKC below ground against VDD) instead of 2.011 V at ckn | kept (above) |
 | xtrkl a buf_2 with an 8/1 um load | 2.092 V | kept (above) |
 
-The two pin swaps moved the overshoot onto the gates' inner stack nodes, as the and2 of the note on logic-edge overshoot did; the 60 ns decks that first judged them read only the moved nodes. The same CI run as the first attempt moved sampling_skew to -55, -99 and -77 ps at tt, ss_cold and ff_hot: the sampler's discharge, delayed by the load on trkd, let the comparators' effective instant move towards the array's.
+The two pin swaps moved the overshoot onto the gates' inner stack nodes, as the and2 of the note on logic-edge overshoot did; the 60 ns decks that first judged them read late and trkd, not the inner nodes. The same CI run as the first attempt moved sampling_skew to -55, -99 and -77 ps at tt, ss_cold and ff_hot: the sampler's discharge, delayed by the load on trkd, let the comparators' effective instant move towards the array's.
 
 With these, the crossing still reads more than 1.98 V at several lightly loaded logic nodes, each a separate edge: the samplers' trkd at track start (2.092 V from VDD, a spike whose sampled depth was 0.14 V below ground in one run and 0.20 V in another as the time points moved), the arrays' release gate (ckt_late to ttrk, 2.030 V), the arrays' ckt_b (2.021 V from VDD), the samplers' rel (2.017 V) and dis (2.013 V from VDD), and the comparators' CKC against VDD (2.001 V). The row overstress_slow_cold_high_supply stays in `signoff/pending` with its figure.
