@@ -575,7 +575,7 @@ T {clock inverse for the release gate} 1200 2000 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_2.sym} 1660 1920 0 0 {name=xtrkl VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1620 1920 0 0 {name=l5033 sig_type=std_logic lab=trk}
 C {devices/lab_pin.sym} 1700 1920 2 0 {name=l5034 sig_type=std_logic lab=trk_late}
-T {holds the boost start back one stage, so the reference switches of the array have let go first; a buf_2, whose small first stage into its larger second one kept the inner node within the rails, where a buf_1 lifted it 0.09 v past vdd at ff_hot} 1620 2000 0 0 0.2 0.2 {}
+T {holds the boost start back one stage, so the reference switches of the array have let go first; a buf_2, whose small first stage into its larger second one held the inner node to 1.93 v at ff_hot, where a buf_1 lifted it to 1.98 v} 1620 2000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 1920 0 0 {name=Mrelgn
 L=0.15
 W=0.42

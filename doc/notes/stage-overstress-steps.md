@@ -25,7 +25,7 @@ An earlier attempt, a 1/1 nfet on the tail bias from cp and from cn to VSS (abou
 
 x4b is now an inv_4, which holds late while it sits near its trip point: in the stress deck at the crossing, late peaks at 1.96 V instead of 2.09 V, hold falling 52 ps earlier at track start and the sampling edge unchanged. `signoff sim` at ss_cold read switch_ron_flatness 9.861% (9.909% before) and array_float 1.137 ns. The inv_4's extra devices, and the buf_2's below, shift the order of the kit's mismatch draws, so dither_step_error at tt read 0.360 to 0.800% over its 10 samples in the CI of d4e5a60 (mean 0.519%) against 0.377 to 0.726% (mean 0.529%) in that of 4ba6490; without mismatch, sample 1's deck of that CI gives 0.5821%, and 0.5824% with the inv_1, the buf_1 and its 4/1 load put back.
 
-With the comparators' ckn load in, stress at ff_hot read 1.981 V at the inner node of the sampler's xtrkl, a buf_1 from trk to trk_late, which a fast trk edge lifted past VDD. xtrkl is now a buf_2, whose small first stage drives a larger second one, and its gate load on trk_late is 8/1 um instead of 4/1 um, so that the boost's release at track start comes within 4 ps of where it was (a stress deck at ff_hot; with the old load it came 77 ps earlier). `signoff sim` then read break_before_make 0.0120 ns at ff_hot (0.0130 ns before), array_float 1.136 ns and switch_ron_flatness 9.863% at ss_cold.
+With the comparators' ckn load in, stress at ff_hot read 1.981 V at the inner node of the sampler's xtrkl, a buf_1 from trk to trk_late, which a fast trk edge lifted past VDD. xtrkl is now a buf_2 (its inner node 1.93 V at ff_hot in a stress deck), whose small first stage drives a larger second one, and its gate load on trk_late is 8/1 um instead of 4/1 um, so that the boost's release at track start comes within 4 ps of where it was (a stress deck at ff_hot; with the old load it came 77 ps earlier). `signoff sim` then read break_before_make 0.0120 ns at ff_hot (0.0130 ns before), array_float 1.136 ns and switch_ron_flatness 9.863% at ss_cold.
 
 With all of this, `signoff sim` of stress reads 1.943, 1.889 and 1.977 V at tt, ss_cold and ff_hot, sine and steps alike (at ff_hot the samplers' trkd against dis).
 
@@ -40,8 +40,8 @@ With all of this, `signoff sim` of stress reads 1.943, 1.889 and 1.977 V at tt, 
 | trkd on the nor2_1's upper input | 2.365 V; in a 60 ns deck VDD to trkd 1.983 V instead of 2.033 V, the discharge 30 ps later | the nor's inner pfet node against dis: 2.175 V at ss_cold and 2.249 V at ff_hot; array_float at ss_cold 1.147 ns |
 | x4b an inv_4 | 2.046 V | kept (above) |
 | a 4/1 um gate load on each comparator's ckn, with the tie | 2.092 V; the comparators' worst pair 2.001 V (CKC below ground against VDD) instead of 2.011 V at ckn | kept (above) |
-| xtrkl a buf_2 with an 8/1 um load | 2.092 V | kept (above) |
+| xtrkl a buf_2 with an 8/1 um load | 2.092 V; trk to xtrkl's inner node 1.991 V instead of 2.045 V | kept (above) |
 
 The two pin swaps moved the overshoot onto the gates' inner stack nodes, as the and2 of the note on logic-edge overshoot did; the 60 ns decks that first judged them read late and trkd, not the inner nodes. The same CI run as the first attempt moved sampling_skew to -55, -99 and -77 ps at tt, ss_cold and ff_hot: the sampler's discharge, delayed by the load on trkd, let the comparators' effective instant move towards the array's.
 
-With these, the crossing still reads more than 1.98 V at several lightly loaded logic nodes, each a separate edge: the samplers' trkd at track start (2.092 V from VDD, a spike whose sampled depth was 0.14 V below ground in one run and 0.20 V in another as the time points moved), the arrays' release gate (ckt_late to ttrk, 2.030 V), the arrays' ckt_b (2.021 V from VDD), the samplers' rel (2.017 V) and dis (2.013 V from VDD), and the comparators' CKC against VDD (2.001 V). The row overstress_slow_cold_high_supply stays in `signoff/pending` with its figure.
+With these, the crossing still reads more than 1.98 V at several lightly loaded logic nodes, each a separate edge: the samplers' trkd at track start (2.092 V from VDD, a spike whose sampled depth was 0.14 V below ground in one run and 0.20 V in another as the time points moved), the arrays' release gate (ckt_late to ttrk, 2.030 V), the arrays' ckt_b (2.021 V from VDD), the samplers' rel (2.017 V) and dis (2.013 V from VDD), the comparators' CKC against VDD (2.001 V) and the samplers' trk against xtrkl's inner node (1.991 V). The row overstress_slow_cold_high_supply stays in `signoff/pending` with its figure.
