@@ -36,7 +36,7 @@ build/dither_generator.vvp: rtl/dither_generator.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-layout: build/residue_amplifier.gds build/residue_amplifier_merged.spice
+layout: build/residue_amplifier.gds build/residue_amplifier_merged.spice build/extracted/.standard_cells
 
 # magic keeps going after a script error, so an empty or missing stream is the only sign of one
 build/residue_amplifier.gds: layout/residue_amplifier.tcl
@@ -49,6 +49,11 @@ build/residue_amplifier.gds: layout/residue_amplifier.tcl
 build/residue_amplifier_merged.spice: build/residue_amplifier.gds build/residue_amplifier.spice layout/merge_fingers.py
 	signoff extract layout/extract.toml residue_amplifier
 	python3 layout/merge_fingers.py build/extracted/residue_amplifier.spice $@
+
+# Magic's views of the kit's standard cells, with junction areas, for the stress testbench
+build/extracted/.standard_cells: layout/standard_cells.toml
+	signoff extract layout/standard_cells.toml
+	touch $@
 
 stage: netlists rtl layout
 	signoff sim signoff/stage.toml function_steps --corner tt

@@ -90,6 +90,40 @@ def netlist(*bench_files):
     return text + "\n" + standard_cells(used, subcircuits(text))
 
 
+CELL_VIEWS = os.path.join(ROOT, "build", "extracted")
+CELL_BLOCK = re.compile(r"^[ \t]*\.subckt[ \t]+(sky130_fd_sc_hd__\w+)\b.*?^[ \t]*\.ends\b[^\n]*\n?", re.I | re.M | re.S)
+
+
+def ports(text, name):
+    """The ports of subcircuit name in text, continuation lines joined."""
+    match = re.search(rf"^[ \t]*\.subckt[ \t]+{re.escape(name)}\b((?:[^\n]*)(?:\n\+[^\n]*)*)", text, re.I | re.M)
+    if not match:
+        raise MeasurementError(f"no subcircuit {name}")
+    return [word.lower() for word in match.group(1).replace("\n+", " ").split() if "=" not in word]
+
+
+def with_cell_views(text, folder=CELL_VIEWS):
+    """The netlist with each standard cell's definition replaced by Magic's extraction of the kit's layout of it
+    (junction areas and wiring), from folder (Makefile: layout/standard_cells.toml).
+
+    The kit's netlists of its cells carry no junction areas, so an inner stack node there has almost no
+    capacitance; every standard cell that the netlist names must have a view with the kit's ports."""
+    kit = {match.group(1).lower(): match.group(0) for match in CELL_BLOCK.finditer(text)}
+    stripped = CELL_BLOCK.sub("", text)
+    used = {name.lower() for name in re.findall(r"\b(sky130_fd_sc_hd__\w+)", stripped)}
+    views = []
+    for name in sorted(used):
+        path = os.path.join(folder, f"{name}.spice")
+        if not os.path.isfile(path):
+            raise MeasurementError(f"{path}: no extracted view of {name}")
+        with open(path) as handle:
+            view = handle.read()
+        if name in kit and ports(view, name) != ports(kit[name], name):
+            raise MeasurementError(f"the extracted view of {name} has other ports than the kit's netlist")
+        views.append(view)
+    return stripped + "\n" + "\n".join(views)
+
+
 def run(deck, name, folder=None):
     """Write and run one deck in the run folder, returning the folder; any ngspice error fails."""
     return run_many([(deck, name)], folder)

@@ -48,11 +48,13 @@ DITHER = "vdith dith_src 0 pulse({vdd} 0 {tfirst+30n} 100p 100p {50n-100p} 100n)
 # the same edges from 10 ns on, for a deck that starts a whole number of dither periods into the record
 DITHER_SHIFTED = "vdith dith_src 0 pulse(0 {vdd} 10n 100p 100p {50n-100p} 100n)"
 
+# a relative tolerance of 1e-4 and steps of at most 20 ps resolve the 0.1 ns peaks that follow the clock edges;
+# the default 1e-3 with 97 ps steps read the arrays' release nodes about 50 mV low at ff_hot
 CONTROL = """
 .control
 set filetype=binary
-option klu method=gear
-tran 20p {stop:.1f}n 0 97p
+option klu method=gear reltol=1e-4
+tran 20p {stop:.1f}n 0 20p
 write {name}.raw
 .endc
 .end
@@ -60,12 +62,15 @@ write {name}.raw
 
 # each 430 ns record of the sine is read in windows, one deck each, side by side; a later deck starts WARM_UP
 # before its window, on the same clock, dither and step phase, so that its bootstrap capacitors, backend holds
-# and residue have been through one boosted sample before the window opens. The steps repeat every two
-# conversions, so one 260 ns deck (five conversions) covers them.
+# and residue have been through one boosted sample (its first sampling edge 30 ns in) before the window opens.
+# At the resolution of CONTROL a deck takes about 2.6 s of one core per ns with eight decks side by side, so
+# windows of 100 ns keep each deck (140 ns) near 6 minutes. The steps repeat every two conversions, so a 260 ns record (five conversions) covers
+# them.
 RECORD = 430e-9
-WINDOWS = (0.0, 260e-9, RECORD)
-WINDOWS_OF = {"sine": WINDOWS, "steps": WINDOWS[:2]}
-WARM_UP = 60e-9
+WINDOWS = (0.0, 140e-9, 240e-9, 340e-9, RECORD)
+STEP_RECORD = 260e-9
+WINDOWS_OF = {"sine": WINDOWS, "steps": (0.0, 140e-9, 240e-9, STEP_RECORD)}
+WARM_UP = 40e-9
 DITHER_PERIOD = 100e-9
 FREQUENCY = 31 / (64 * 50e-9)
 
@@ -253,7 +258,10 @@ def window_of(record, start, stop):
 
 
 def report():
-    text = spice.netlist("benches/fixtures.spice", "benches/stage_rig.spice", "benches/stage_clocks.spice")
+    # the standard cells as Magic's views of the kit's layouts, with junction areas: in the kit's netlists an
+    # inner stack node has no junction capacitance, and the specification simulates schematics with junction areas
+    text = spice.with_cell_views(
+        spice.netlist("benches/fixtures.spice", "benches/stage_rig.spice", "benches/stage_clocks.spice"))
     plans = {kind: windows(edges) for kind, edges in WINDOWS_OF.items()}
     decks = []
     for case, kind, amplitude in CASES:

@@ -107,8 +107,11 @@ def test_windows_cover_the_record_once():
     assert starts[0] == 0 and stops[-1] == pytest.approx(430e-9)
     assert starts[1:] == pytest.approx(stops[:-1])
     assert all(start == pytest.approx(WARM_UP) for _, start, _ in plan[1:])
-    # at most 260 ns a deck, against 430 ns for one record
-    assert max(stop for _, _, stop in plan) <= 260e-9 + 1e-15
+    # at most 140 ns a deck, against 430 ns for one record
+    assert max(stop for _, _, stop in plan) <= 140e-9 + 1e-15
+    steps = windows(WINDOWS_OF["steps"])
+    assert steps[-1][0] + steps[-1][2] == pytest.approx(260e-9)
+    assert max(stop for _, _, stop in steps) <= 140e-9 + 1e-15
 
 
 def test_window_off_the_dither_period_fails():
@@ -122,9 +125,20 @@ def test_shifted_deck_keeps_the_sine_phase(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     # 100 ns into the record the sine of 31/64 of the clock has turned 0.96875 times
     text = stress_deck("", "x", 0.4, 100e-9, 160e-9)
-    assert "0 0 348.750000)" in text and "tran 20p 160.0n 0 97p" in text
+    assert "0 0 348.750000)" in text and "tran 20p 160.0n 0 20p" in text
     assert "pulse(0 {vdd} 10n" in text
     assert "0 0 0.000000)" in stress_deck("", "x", 0.4, 0.0, 160e-9)
+
+
+def test_deck_resolves_20ps_edges_at_a_tight_tolerance(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    text = stress_deck("", "x", 0.4, 0.0, 140e-9)
+    option = re.search(r"^option (.*)$", text, re.M).group(1).split()
+    assert "reltol=1e-4" in option and "method=gear" in option
+    tran = re.search(r"^tran (\S+) (\S+) (\S+) (\S+)$", text, re.M).groups()
+    assert tran == ("20p", "140.0n", "0", "20p")
 
 
 def test_window_reads_only_inside_and_a_short_record_fails():

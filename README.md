@@ -27,7 +27,7 @@ The thresholds move by at most 2 mV over the input common-mode range (row `thres
 
 ## Results
 
-The table below is written by `python3 doc/results.py build/signoff/stage` from signoff's report and figures of one `signoff run signoff/stage.toml`, the run named under it, and every status is signoff's own verdict in that run. Each figure is on the schematic netlists of the leaf cells with the extracted netlist of the residue amplifier, at the corner of its column; rows with mismatch give the mean minus and plus 3 sigma over their samples, and rows with a range give the least and greatest value over their supply and temperature points. A missed row is listed in `signoff/pending` with its figure and reason, and a row marked not built has no bench yet.
+The table below is written by `python3 doc/results.py build/signoff/stage` from signoff's report and figures of one `signoff run signoff/stage.toml`, the run named under it, and every status is signoff's own verdict in that run. Each figure is on the schematic netlists of the leaf cells with the extracted netlist of the residue amplifier, at the corner of its column; the two overstress rows simulate the kit's standard cells as Magic's extraction of the kit's layouts of them (junction areas and wiring), at a relative tolerance of 1e-4 and steps of at most 20 ps, where the other rows simulate the kit's netlists of those cells, which carry no junction areas (see the open item in `signoff/pending`); rows with mismatch give the mean minus and plus 3 sigma over their samples, and rows with a range give the least and greatest value over their supply and temperature points. A missed row is listed in `signoff/pending` with its figure and reason, and a row marked not built has no bench yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The project needs, on the machine: ngspice 45 with its XSPICE code models and d_
 |---|---|
 | `make` | installs the Python packages, writes the cell netlists and the logic, and runs the whole stage at the typical corner, printing its figures |
 | `make test` | the same set-up, the layout, the unit tests, then `signoff run` on every configuration in `signoff/` |
-| `make layout` | draws and wires the residue amplifier's core with Magic into `build/`, extracts it through `signoff extract` and merges its parallel fingers into the netlist that the stage's benches simulate |
+| `make layout` | draws and wires the residue amplifier's core with Magic into `build/`, extracts it through `signoff extract` and merges its parallel fingers into the netlist that the stage's benches simulate; extracts the kit's layouts of the standard cells that the stage uses (`layout/standard_cells.toml`), which the stress testbench simulates in place of the kit's netlists |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, written to `doc/crossings.md` |
 
 The Python packages are installed into a virtual environment under `build/venv`, which the Makefile puts first on PATH for the benches. `.ci/run` installs the Debian packages it needs where they are missing (make, rsync, Icarus Verilog, xschem, Python 3 with venv and pip), calls `make test` from a clean tree and prints `signoff/pending`.
@@ -119,7 +119,7 @@ The Python packages are installed into a virtual environment under `build/venv`,
 | `measure/` | the measurements that the benches print, and the command benches |
 | `model/` | the bit-exact form of the dither generator |
 | `signoff/` | `stage.toml` and `residue_amplifier.toml`, their locked limits and `pending` |
-| `layout/` | the Magic script of the residue amplifier's core, its picture, and the merge of its extracted fingers |
+| `layout/` | the Magic script of the residue amplifier's core, its picture, the merge of its extracted fingers, and the list of standard cells to extract |
 | `crossings/` | the configuration of the crossing runs |
 | `tests/` | unit tests, inputs written here (`cases/`) and planted faults (`faults/`) |
 | `doc/` | the design review table, the error budgets, the notes on design failures, `results.py`, which writes the table of results, and `crossings.py`, which writes the record of the crossing runs |
