@@ -29,12 +29,12 @@ A 2/1 um nfet gate load (about 17 fF) on ttrk and a 1/1 um one (about 8 fF) on t
 
 In the kept deck the top plate opens (the reset gate through 1.6 V) within 1 ps of where it did, and tctl rises 53 ps later. At track start the tie's pass gate opens sooner, so the reset gate reaches 2.0 V 44 ps earlier. `signoff sim` of array_timing read vcma_charge 0.1346, 0.1360 and 0.1353 pC, array_float 0.879, 1.133 and 0.744 ns, and break_before_make 0.0332, 0.0422 and 0.0119 ns at tt, ss_cold and ff_hot.
 
-The whole testbench (the project's stress command with the cells of this design, run outside signoff) read 1.950, 1.911 and 1.977 V at tt, ss_cold and ff_hot, the worst pair the samplers' trkd against VDD at each, and the arrays' worst 1.965 V at ff_hot (ckt_b against VSS). At ss, 1.89 V and -20 C it read 2.075 V (the samplers' trkd against VDD; the arrays' ckt_b 1.998 V, comparator 1's CKC against VSS 1.992 V), which stays in the row overstress_slow_cold_high_supply.
+The whole testbench (the project's stress command with the cells of this design, run outside signoff) read 1.950, 1.911 and 1.977 V at tt, ss_cold and ff_hot, the worst pair the samplers' trkd against VDD at each, and the arrays' worst 1.965 V at ff_hot (ckt_b against VSS). At ss, 1.89 V and -20 C it read 2.075 V (the samplers' trkd against VDD; the arrays' ckt_b 1.998 V, comparator 1's CKC against VSS 1.992 V), which stays in the row overstress_slow_cold_high_supply. The CI of 2d703bc read the same four figures.
 
 ## Listed misses
 
-The two loads and the inv_2 add four devices to each array, which shifts the order of the kit's mismatch draws for every device after them. `signoff sim` of dither_steps at tt read 0.372 to 0.903% over its ten samples (mean 0.538%), against 0.360 to 0.800% (mean 0.519%) in the CI of d4e5a60. The same run with the two loads' gates tied to VSS, so with the same draws, read 0.408 to 0.842% (mean 0.546%): the loads lower seven of the ten samples and raise sample 5, the worst, from 0.842 to 0.903%. Sample 1's deck without mismatch gives 0.550%, against 0.582% before. `signoff sim` of aperture at tt read a sampling_skew of -112.2 ps (-121.5 ps in that CI).
+The two loads and the inv_2 add four devices to each array, which shifts the order of the kit's mismatch draws for every device after them. `signoff sim` of dither_steps at tt read 0.372 to 0.903% over its ten samples (mean 0.538%), against 0.360 to 0.800% (mean 0.519%) in the CI of d4e5a60. The same run with the two loads' gates tied to VSS, so with the same draws, read 0.408 to 0.842% (mean 0.546%): the loads lower seven of the ten samples and raise sample 5, the worst, from 0.842 to 0.903%. Sample 1's deck without mismatch gives 0.550%, against 0.582% before. `signoff sim` of aperture read a sampling_skew of -112.2 ps at tt and -135.1 ps at ss_cold, and the CI of 2d703bc -111.9 ps at ff_hot (-121.5, -125.2 and -120.2 ps in the CI of d4e5a60): 7.9% worse at ss_cold, better at the other two.
 
 ## Run time
 
-A deck at this resolution takes about 2.6 s of one core for each ns of record, against about 0.36 s before. The testbench reads the sine in windows of 100 ns with 40 ns of lead-in (140 ns decks, about 6 minutes with eight decks side by side), eleven decks a corner; one corner took 1127 to 1801 s of wall time when two or three corners shared the eight cores.
+A deck at this resolution takes about 2.6 s of one core for each ns of record, against about 0.36 s before. The testbench reads the sine in windows of 100 ns with 40 ns of lead-in (140 ns decks, about 6 minutes with eight decks side by side), eleven decks a corner; one corner took 1127 to 1801 s of wall time when two or three corners shared the eight cores, and 3179 to 3418 s in the CI of 2d703bc, where the aperture bench's runs at tt and ss_cold timed out at 60 minutes behind them. Both benches now have 120 minutes.
