@@ -64,8 +64,8 @@ write {name}.raw
 # before its window, on the same clock, dither and step phase, so that its bootstrap capacitors, backend holds
 # and residue have been through one boosted sample (its first sampling edge 30 ns in) before the window opens.
 # At the resolution of CONTROL a deck takes about 2.6 s of one core per ns with eight decks side by side, so
-# windows of 100 ns keep each deck (140 ns) near 6 minutes. The steps repeat every two conversions, so a 260 ns record (five conversions) covers
-# them.
+# windows of 100 ns keep each deck (140 ns) near 6 minutes. The steps repeat every two conversions, so a 260 ns
+# record (five conversions) covers them.
 RECORD = 430e-9
 WINDOWS = (0.0, 140e-9, 240e-9, 340e-9, RECORD)
 STEP_RECORD = 260e-9
