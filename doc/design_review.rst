@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases by hand and in small numpy experiments, without circuit simulation, and reported only faults that they could show. A second reading of the plan against the specification added rows 14 to 17. Rows 18 to 20 were found by the first whole-stage runs. Rows 21 to 25 come from a separate review pass made here, with no part in the design, of the changes to the architecture (the VCMA driver, the bootstrapped top-plate reset, the preamplifier ahead of the comparator latch and the delayed array clocks). It worked the cases by hand and with short simulations of the schematic netlists, not with whole-stage runs. Rows 26 to 40 come from a review of the landed stage, which read the netlists, benches and measurements, ran a clean-clone CI and the crossings, and read the waveforms of ``function_steps`` at tt, and from the work that fixed its findings. Rows 41 to 45 come from a separate review pass made here, with no part in the design, of the changes in rows 26 to 40, which worked the cases by hand and with short simulations of the schematic netlists. Rows 46 to 50 were found while drawing and extracting the amplifier's core and while shortening and refining the benches. Row 51 was found by the stage benches on the extracted core. Rows 52 to 54 come from a separate review pass made here, with no part in the design, of a strobe buffer ahead of the comparators (since taken out) and of the merged extraction, which read the changes, ran short simulations of a reduced deck and replayed the aperture bench's records. Rows 55 to 57 were found by the stage benches at the held trim code, at the ends of the input common-mode range and on full-scale input steps, and row 58 by the stress bench at a finer resolution. Each row gives the failing case, its severity, the fix that the design carries, and the specification row or run that shows it closed. A row marked pending is listed in ``signoff/pending`` until the part that covers it is built.
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases by hand and in small numpy experiments, without circuit simulation, and reported only faults that they could show. A second reading of the plan against the specification added rows 14 to 17. Rows 18 to 20 were found by the first whole-stage runs. Rows 21 to 25 come from a separate review pass made here, with no part in the design, of the changes to the architecture (the VCMA driver, the bootstrapped top-plate reset, the preamplifier ahead of the comparator latch and the delayed array clocks). It worked the cases by hand and with short simulations of the schematic netlists, not with whole-stage runs. Rows 26 to 40 come from a review of the landed stage, which read the netlists, benches and measurements, ran a clean-clone CI and the crossings, and read the waveforms of ``function_steps`` at tt, and from the work that fixed its findings. Rows 41 to 45 come from a separate review pass made here, with no part in the design, of the changes in rows 26 to 40, which worked the cases by hand and with short simulations of the schematic netlists. Rows 46 to 50 were found while drawing and extracting the amplifier's core and while shortening and refining the benches. Row 51 was found by the stage benches on the extracted core. Rows 52 to 54 come from a separate review pass made here, with no part in the design, of a strobe buffer ahead of the comparators (since taken out) and of the merged extraction, which read the changes, ran short simulations of a reduced deck and replayed the aperture bench's records. Rows 55 to 57 were found by the stage benches at the held trim code, at the ends of the input common-mode range and on full-scale input steps, row 58 by the stress bench at a finer resolution, and row 59 by the gain testbench at 1.71 V and 85 C. Each row gives the failing case, its severity, the fix that the design carries, and the specification row or run that shows it closed. A row marked pending is listed in ``signoff/pending`` until the part that covers it is built.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +302,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - serious
      - Gate loads on ttrk and trel, xtt1 an inv_2; stress runs finer, on extracted cell views.
      - ``overstress``
+   * - 59
+     - At 1.71 V and 85 C MP4 left saturation, VCMA and the pair sources fell, and at 0.95 V of input the tails did too: gain 4.188 on ff.
+     - serious
+     - Core mirror four times wider; tail and bias degeneration units 2.25 um; 4.105 on ff.
+     - ``residue_gain_low_common_mode_low_supply_hot``, ``residue_gain_high_common_mode_low_supply_hot`` (new own rows)

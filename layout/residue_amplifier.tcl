@@ -295,15 +295,15 @@ proc isolate {names} {
     riser VDD $x $y
 }
 
-# tail degeneration, 15 strings of three 2 um units a side, paired tp tn tn tp
+# tail degeneration, 15 strings of three 2.25 um units a side, paired tp tn tn tp
 set strings {}
 for {set k 0} {$k < 15} {incr k} {
     if {$k % 2} { lappend strings {tn 3 VSS} {tp 3 VSS} } else { lappend strings {tp 3 VSS} {tn 3 VSS} }
 }
-resistor_row tail_degeneration 2 $strings
+resistor_row tail_degeneration 2.25 $strings
 
 # the bias sinks' degeneration beside it, under the sinks
-resistor_row bias_2um 2 {{nd 2 VSS} {bvt 6 VSS} {bvs 8 VSS} {trd 6 VSS} {otd 6 VSS}}
+resistor_row bias_degeneration 2.25 {{nd 2 VSS} {bvt 6 VSS} {bvs 8 VSS} {trd 6 VSS} {otd 6 VSS}}
 shelf
 
 # tails and the bias sinks that copy them
@@ -361,10 +361,10 @@ shelf 6
 mos nfet_01v8 MN1 4.5 0.25 1 ncore ncore VSS VSS
 mos nfet_01v8 MN2 4.5 0.25 16 ncas ncore nr VSS
 mos nfet_01v8 MNC 4.5 0.25 16 pcore vcmref ncas VSS
-mos pfet_01v8 MP1 10 2 2 ncore pcore VDD VDD
-mos pfet_01v8 MP2 10 2 2 pcore pcore VDD VDD
-mos pfet_01v8 MP3 10 2 6 nbias pcore VDD VDD
-mos pfet_01v8 MP4 10 2 2 vcasc pcore VDD VDD
+mos pfet_01v8 MP1 10 2 8 ncore pcore VDD VDD
+mos pfet_01v8 MP2 10 2 8 pcore pcore VDD VDD
+mos pfet_01v8 MP3 10 2 24 nbias pcore VDD VDD
+mos pfet_01v8 MP4 10 2 8 vcasc pcore VDD VDD
 mos pfet_01v8 MS1 0.42 8 1 su VSS VDD VDD
 mos nfet_01v8 MS2 1 0.5 1 su ncore VSS VSS
 mos nfet_01v8 MS3 1 0.5 1 pcore su VSS VSS

@@ -6,7 +6,7 @@ Each trim bit acts at both ends of the gain. It adds conductance across the dege
 
 A constant-gm core sets the pair current, so that gm times the unit resistance holds over process and temperature. The pair current then moves with the mobility, and PMOS bleeds at the outputs take up the difference so that the outputs rest at 0.625 VDD (the loads drop 0.675 V at 1.8 V). A replica of one side at 1/30 scale and an error amplifier set the bleeds' gate. The tails copy a reference of three tail fingers, which keeps nbias stiff against the common-mode kick at the start of each hold phase.
 
-A second replica column gives vcmref, the input common mode at which the pair sources sit about 0.37 V up (seven 2.14 kohm units), and the cascode gate seven units above it. The top plates' common mode in hold moves with the input's by about 45 mV either way and sits about 17 mV below VCMA at 0.9 V; those levels leave the tails and the pair in saturation over that range (see the note on the residue gain over the input common-mode range). A driver copies vcmref to VCMA with a low output impedance, because the top-plate reset draws 0.4 to 0.8 pC from VCMA at every track phase. It is an NMOS pair with a PMOS mirror load whose difference current is folded through two mirrors to a PMOS source at the output, against a fixed sink. The output node is the loop's dominant pole, and a 4.8 pF MIM inside the cell keeps the loop stable without outside decoupling.
+A second replica column gives vcmref, the input common mode at which the pair sources sit about 0.37 V up (seven 2.14 kohm units), and the cascode gate seven units above it. The top plates' common mode in hold moves with the input's by about 45 mV either way and sits about 17 mV below VCMA at 0.9 V; those levels leave the tails and the pair in saturation over that range (see the note on the residue gain over the input common-mode range). The column's current comes from a wide core-mirror copy (MP4) whose low saturation voltage keeps vcmref, and with it the pair sources, from falling far at 1.71 V (see the note on the residue gain at the low supply and high temperature). A driver copies vcmref to VCMA with a low output impedance, because the top-plate reset draws 0.4 to 0.8 pC from VCMA at every track phase. It is an NMOS pair with a PMOS mirror load whose difference current is folded through two mirrors to a PMOS source at the output, against a fixed sink. The output node is the loop's dominant pole, and a 4.8 pF MIM inside the cell keeps the loop stable without outside decoupling.
 
 ## Ports
 
@@ -15,7 +15,7 @@ A second replica column gives vcmref, the input common mode at which the pair so
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | INP, INN | in | top plates (INP from the N array, INN from the P array) |
 | OUTP, OUTN | out | residue into the backend sampling switches |
-| VCMA | out | common mode for the top-plate reset, 1.10 to 1.18 V over the corners; 4.8 pF inside, stable with any added decoupling up to the stage's 9 pF and beyond |
+| VCMA | out | common mode for the top-plate reset, 1.12 to 1.19 V over the corners; 4.8 pF inside, stable with any added decoupling up to the stage's 9 pF and beyond |
 | TRIM3 to TRIM0 | in | static gain trim, 1.8 V logic; gain rising with code; the whole stage reaches 4.0 at code 12 at tt |
 
 ## Devices
@@ -24,15 +24,15 @@ A second replica column gives vcmref, the input common mode at which the pair so
 |---|---|---|
 | input pair | cross-coupled quad, each half 15 x 4.5/0.25 | 135 um a side, body on its own source in an isolated p-well |
 | cascodes | 30 x 4.5/0.15 a side | gate at vcmref + 0.37 V, four 22.5 x 22.5 um MIM plates on the gate (2025 um2) |
-| tails | 30 x 15/1 a side over 148 ohm (15 strings of three 2 um units) | 0.77 mA a side at tt |
+| tails | 30 x 15/1 a side over 159 ohm (15 strings of three 2.25 um units) | 0.78 mA a side at tt |
 | loads | three strings of three units a side | 1.65 kohm |
 | degeneration | 1 ‖ 1 ‖ 2 ‖ 5 ‖ 8 units plus the trim | 550 ohm at code 8 |
 | degeneration trim | bit 3 to bit 0: 4, 8, 16, 32 units of 10.195 um, NMOS 16, 8, 4, 2/0.15 at the branch centre | added when the bit is high |
 | output trim | bit 3 to bit 0: 4, 8, 16, 32 segments of 0.69 x 32.95 um across the outputs, an lvt transmission gate of 16, 8, 4, 2/0.35 (n and p) at each end, a 1/0.15 inverter per bit | opened when the bit is high |
 | bleeds | 30 x 40/4 a side | 0.24 to 0.49 mA a side over temperature and supply at tt |
 | band limit | 7.3 x 7.3 um MIM across the outputs | |
-| core | k = 16 on 4.5/0.25 fingers, rb = 2.5 units, cascode on vcmref | 26 uA |
-| tail reference | 3 x 15/1 over two 2 um units, fed by three core mirror copies | 78 uA, about 2.4 kohm at nbias |
+| core | k = 16 on 4.5/0.25 fingers, rb = 2.5 units, cascode on vcmref; PMOS mirror 8 x 10/2 | 26 uA |
+| tail reference | 3 x 15/1 over two 2.25 um units, fed by three core mirror copies (24 x 10/2) | 78 uA, about 2.5 kohm at nbias |
 | error amplifier | 2/1 pair, 5/2 loads, 7 uA | |
 | target divider | 16 segments of 90 um, tap at 10 from VSS | 5.4 uA |
 | VCMA driver | 2 x 5/0.5 pair, 15/1 tail; 4:5 PMOS mirror, 1:2 NMOS mirror, 1:3 PMOS mirror to the output; 11.25/1 sink | 26 uA tail, 20 uA output |
