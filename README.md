@@ -31,22 +31,22 @@ The table below is written by `python3 doc/results.py build/signoff/stage` from 
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| residue_gain | 3.88 to 4.12 V/V | 3.992 | 3.962 | 4.014 | met |
-| settling | at most 1.6 mV |  | 0.3094 |  | met |
+| residue_gain | 3.88 to 4.12 V/V | 3.996 | 3.968 | 4.012 | met |
+| settling | at most 1.6 mV |  | 0.3689 |  | met |
 | threshold_1 | -45 to 45 mV | -22.13 to 26.59 | -21.98 to 25.44 | -23.41 to 28.41 | met (3sigma of 30 samples) |
 | threshold_2 | -45 to 45 mV | -18.91 to 23.45 | -18.63 to 22.63 | -19.95 to 24.55 | met (3sigma of 30 samples) |
 | threshold_3 | -45 to 45 mV | -24.26 to 25.59 | -23.56 to 24.63 | -26.07 to 27.94 | met (3sigma of 30 samples) |
 | threshold_4 | -45 to 45 mV | -17.91 to 18.24 | -16.72 to 17.18 | -19.36 to 19.89 | met (3sigma of 30 samples) |
 | threshold_5 | -45 to 45 mV | -21.55 to 13.08 | -20.45 to 12.59 | -22.87 to 13.54 | met (3sigma of 30 samples) |
 | threshold_6 | -45 to 45 mV | -24.57 to 16.51 | -23.98 to 16.65 | -26.41 to 17.61 | met (3sigma of 30 samples) |
-| input_noise | at most 250 uV rms | 151.5 | 142.9 | 161.2 | met |
-| power | at most 4 mW | 3.962 |  |  | met |
-| function_typical | at most 20 mV | 5.709 |  |  | met |
-| function | at most 20 mV | 8.426 | 6.489 | 12.66 | met |
-| residue_range | at most 0.8 V | 0.6424 | 0.6483 | 0.6274 | met |
+| input_noise | at most 250 uV rms | 151.6 | 143.4 | 161.1 | met |
+| power | at most 4 mW | 3.98 |  |  | met |
+| function_typical | at most 20 mV | 5.595 |  |  | met |
+| function | at most 20 mV | 8.271 | 6.209 | 13.22 | met |
+| residue_range | at most 0.8 V | 0.643 | 0.6494 | 0.6251 | met |
 | overstress | at most 1.98 V | 1.95 | 1.911 | 1.977 | met |
-| output_cm_loop | at least 60 degrees | 86.38 | 86.74 | 86.29 | met |
-| bias_startup | at most 5 us | 0.5714 | 0.8257 | 0.4154 | met |
+| output_cm_loop | at least 60 degrees | 86.25 | 86.58 | 86.16 | met |
+| bias_startup | at most 5 us | 0.6094 | 0.7998 | 0.4005 | met |
 | sndr | at least 56 dB |  |  |  | not built, pending |
 | sndr_mismatch | at least 56 dB |  |  |  | not built, pending |
 | residue_range_mismatch | at most 0.8 V |  |  |  | not built, pending |
@@ -66,32 +66,34 @@ The table below is written by `python3 doc/results.py build/signoff/stage` from 
 | flow_violations | at most 0 |  |  |  | not built, pending |
 | dither_polarity | at most 0 | 0 | 0 | 0 | met |
 | dither_weights | at most 0 | 0 | 0 | 0 | met |
-| residue_range_sine | at most 0.8 V | 0.4592 |  |  | met |
-| overstress_slow_cold_high_supply | at most 1.98 V |  | 2.075 |  | missed, pending |
-| sampling_skew | -100 to 100 ps |  |  |  | no value, pending |
-| gain_drift | at most 0.5 % | 0 | 0.4615 | 0.007648 | met |
-| residue_gain_low_common_mode | 3.88 to 4.12 V/V | 3.945 | 3.902 | 3.968 | met |
-| residue_gain_high_common_mode | 3.88 to 4.12 V/V | 4.052 | 4.039 | 4.072 | met |
-| vcma_loop | at least 60 degrees | 68.35 | 71.29 | 67.41 | met |
+| residue_range_sine | at most 0.8 V | 0.4596 |  |  | met |
+| overstress_slow_cold_high_supply | at most 1.98 V |  | 2.074 |  | missed, pending |
+| sampling_skew | -100 to 100 ps | -112.1 | -135.1 | -111.6 | missed, pending |
+| gain_drift | at most 0.5 % | 0 | 0.4138 | 0.1117 | met |
+| residue_gain_low_common_mode | 3.88 to 4.12 V/V | 3.951 | 3.908 | 3.971 | met |
+| residue_gain_high_common_mode | 3.88 to 4.12 V/V | 4.055 | 4.049 | 4.06 | met |
+| residue_gain_low_common_mode_low_supply_hot | 3.88 to 4.12 V/V | 3.936 | 3.93 | 3.931 | met |
+| residue_gain_high_common_mode_low_supply_hot | 3.88 to 4.12 V/V | 4.085 | 4.07 | 4.105 | met |
+| vcma_loop | at least 60 degrees | 68.37 | 71.25 | 68.37 | met |
 | switch_ron_flatness | at most 10 % | 2.978 | 9.864 | 2.9 | met |
 | decision_time | at most 2.5 ns | 1.772 | 2.267 | 1.424 | met |
-| residue_knee | at most 2 mV | 0.279 | 0.1349 | 0.4459 | met |
-| trim_step | at most 1.1 % | 1.094 | 1.098 | 1.082 | met |
+| residue_knee | at most 2 mV | 0.3362 | 0.1442 | 0.2291 | met |
+| trim_step | at most 1.1 % | 1.095 | 1.099 | 1.084 | met |
 | backend_track | at most 1.56 mV | 1.934 | 2.078 | 0.7085 | missed, pending |
-| trim_range | at least 8 % | 8.112 | 8.143 | 8.019 | met |
-| amplifier_gain_drift | at most 0.5 % | 0.04093 to 0.3426 | 0.1319 to 0.4263 | 0.03014 to 0.4656 | met |
-| amplifier_offset | -5 to 5 mV | -3.21 to 3.432 |  |  | met (3sigma of 10 samples) |
+| trim_range | at least 8 % | 8.116 | 8.147 | 8.03 | met |
+| amplifier_gain_drift | at most 0.5 % | 0.06081 to 0.3234 | 0.0902 to 0.4128 | 0.02498 to 0.4643 | met |
+| amplifier_offset | -5 to 5 mV | -4.307 to 5.587 |  |  | missed, pending (3sigma of 10 samples) |
 | vcma_charge | at most 0.2 pC | 0.1346 | 0.136 | 0.1353 | met |
 | array_float | at most 1 ns | 0.8788 | 1.133 | 0.7442 | missed, pending |
 | break_before_make | at least 0 ns | 0.03323 | 0.04222 | 0.01193 | met |
 | dither_step_error | at most 0.2 % | 0.3717 to 0.9027 |  |  | missed, pending |
 | threshold_common_mode | at most 5 mV | 2 | 2 | 1 | met |
 
-Run: `.ci/run` on a clean clone of commit 2d703bc with an empty HOME, 2026-12-23, signoff 1.6c (`signoff run` on `signoff/residue_amplifier.toml` and `signoff/stage.toml`, the residue amplifier extracted from its layout with its parallel fingers merged, the other cells on their schematics). The amplifier's configuration ended `SIGNOFF PASS` and the stage's `SIGNOFF OPEN`, and the run took 5881 s of wall time on 8 cores, against an aim of 30 minutes (see the open item in `signoff/pending`). In that run the aperture bench timed out at 60 minutes at tt and ss_cold, its decks waiting for cores behind the stress bench's, so sampling_skew has no figure there (-111.9 ps at ff_hot); its time-out is now 120 minutes, which no CI run has yet used, and `signoff sim` of aperture on this design read -112.2 ps at tt and -135.1 ps at ss_cold. Both configurations' lock checks passed. The settling figure is at trim code 10, the code that the 27 C, 1.8 V trim picks on the slow process, and the residue_gain figures are at codes 12, 10 and 15 at 0.9 V of input common mode, which the two common-mode rows hold at 0.85 and 0.95 V. The amplifier_offset row is the mean plus or minus 3 sigma of ten mismatch samples at tt, which every change to the drawn core re-draws (see the open item in `signoff/pending`). The stretch rows are printed by signoff and gate nothing. The noise figures are at 85 C at each process and supply. The rows of the model, the estimator and the flow are not built yet, and they, the model and logic faults and the open design items are listed in `signoff/pending`.
+Run: `.ci/run` on a clean clone of commit ef37556 with an empty HOME, 2026-12-26, signoff 1.6c (`signoff run` on `signoff/residue_amplifier.toml` and `signoff/stage.toml`, the residue amplifier extracted from its layout with its parallel fingers merged, the other cells on their schematics). The amplifier's configuration ended `SIGNOFF PASS` and the stage's `SIGNOFF OPEN`, and the run took 4499 s of wall time on 8 cores, against an aim of 30 minutes (see the open item in `signoff/pending`). Both configurations' lock checks passed. The settling figure is at trim code 10, the code that the 27 C, 1.8 V trim picks on the slow process, and the residue_gain figures are at codes 12, 10 and 15 at 0.9 V of input common mode. The two common-mode rows hold that code at 0.85 and 0.95 V, and the two rows that end in low_supply_hot do the same at 1.71 V and 85 C on each corner's process and passives. The amplifier_offset row is the mean plus or minus 3 sigma of ten mismatch samples at tt, which every change to the drawn core re-draws, and on this core it is missed (see `signoff/pending`). The stretch rows are printed by signoff and gate nothing. The noise figures are at 85 C at each process and supply. The rows of the model, the estimator and the flow are not built yet, and they, the model and logic faults and the open design items are listed in `signoff/pending`.
 
 ## Drawn core
 
-The residue amplifier with its bias is drawn by `layout/residue_amplifier.tcl` from the kit's device generators: the input pair as a cross-coupled quad over its own deep n-well, the load, degeneration and trim rows interdigitated with a dummy at each end, each device in its own guard ring, and the nets in metal channels between the shelves. It measures 355 x 546 um (194,060 um^2) and carries 5,539 fF of extracted wiring. In the CI run of commit 43f58b8, `signoff run signoff/residue_amplifier.toml` passed DRC in KLayout and Magic, matched the netlists uniquely with 11 ports in LVS, held the replica loop at 86.3 to 86.7 degrees on the extraction, caught the planted latch-up slip in the bleeds, and ended `SIGNOFF PASS`. Every stage bench simulates the extracted core, with each group of equal parallel fingers merged into one instance by `layout/merge_fingers.py` (`m` and `mult`, which keep the kit's currents and mismatch of the separate fingers), and signoff checks that netlist against the schematic and against Magic's capacitance. The picture below is written by `layout/plot.py` from the GDS that `make layout` writes.
+The residue amplifier with its bias is drawn by `layout/residue_amplifier.tcl` from the kit's device generators: the input pair as a cross-coupled quad over its own deep n-well, the load, degeneration and trim rows interdigitated with a dummy at each end, each device in its own guard ring, and the nets in metal channels between the shelves. It measures 355 x 547 um (194,149 um^2) and carries 5,752 fF of extracted wiring. In the CI run of commit ef37556, `signoff run signoff/residue_amplifier.toml` passed DRC in KLayout and Magic, matched 425 devices and the 11 ports in LVS, held the replica loop at 86.2 to 86.6 degrees on the extraction, caught the planted latch-up slip in the bleeds, and ended `SIGNOFF PASS`. Every stage bench simulates the extracted core, with each group of equal parallel fingers merged into one instance by `layout/merge_fingers.py` (`m` and `mult`, which keep the kit's currents and mismatch of the separate fingers), and signoff checks that netlist against the schematic and against Magic's capacitance. The picture below is written by `layout/plot.py` from the GDS that `make layout` writes.
 
 ![Residue amplifier layout](doc/residue_amplifier_layout.png)
 

@@ -15,7 +15,7 @@ A second replica column gives vcmref, the input common mode at which the pair so
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | INP, INN | in | top plates (INP from the N array, INN from the P array) |
 | OUTP, OUTN | out | residue into the backend sampling switches |
-| VCMA | out | common mode for the top-plate reset, 1.12 to 1.19 V over the corners; 4.8 pF inside, stable with any added decoupling up to the stage's 9 pF and beyond |
+| VCMA | out | common mode for the top-plate reset, 1.11 to 1.20 V over the corners; 4.8 pF inside, stable with any added decoupling up to the stage's 9 pF and beyond |
 | TRIM3 to TRIM0 | in | static gain trim, 1.8 V logic; gain rising with code; the whole stage reaches 4.0 at code 12 at tt |
 
 ## Devices
@@ -59,21 +59,21 @@ The degeneration trim's switches sit at the centre of their branches, where the 
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain at code 8 | 4.209 | 4.221 | 4.178 |
-| departure from the fifth-order fit, mV | 0.29 | 0.16 | 0.47 |
-| largest trim step, % | 1.093 | 1.099 | 1.080 |
-| trim range on each side of its middle, % | 8.10 | 8.15 | 8.00 |
-| largest gain drift of any code against 27 C and 1.8 V, four supply and temperature extremes, % | 0.34 | 0.38 | 0.40 |
+| gain at code 8 | 4.213 | 4.226 | 4.180 |
+| departure from the fifth-order fit, mV | 0.36 | 0.18 | 0.28 |
+| largest trim step, % | 1.094 | 1.100 | 1.081 |
+| trim range on each side of its middle, % | 8.11 | 8.15 | 8.01 |
+| largest gain drift of any code against 27 C and 1.8 V, four supply and temperature extremes, % | 0.32 | 0.35 | 0.41 |
 | input offset, mean and 3 sigma of ten draws, mV | -0.30 ± 3.72 | -0.28 ± 3.61 | -0.31 ± 3.89 |
-| input noise at 85 C, trim code 8, total, uV rms | 164 | 154 | 174 |
-| amplifier alone at 85 C, uV rms | 125 | 120 | 130 |
-| replica loop phase margin, degrees | 88.3 | 88.5 | 88.3 |
-| VCMA loop phase margin, worst of 0, 1, 3 and 5 outside units, degrees | 74.4 | 75.9 | 74.0 |
-| bias start-up, worst of four, us | 0.52 | 0.75 | 0.38 |
+| input noise at 85 C, trim code 8, total, uV rms | 164 | 155 | 174 |
+| amplifier alone at 85 C, uV rms | 125 | 121 | 130 |
+| replica loop phase margin, degrees | 88.2 | 88.4 | 88.2 |
+| VCMA loop phase margin, worst of 0, 1, 3 and 5 outside units, degrees | 74.4 | 75.9 | 74.5 |
+| bias start-up, worst of four, us | 0.53 | 0.75 | 0.40 |
 | output common mode, V | 1.125 | 1.068 | 1.182 |
-| VCMA, V | 1.134 | 1.108 | 1.174 |
+| VCMA, V | 1.142 | 1.113 | 1.196 |
 
-Every row but the offset comes from `signoff sim signoff/stage.toml BENCH --corner CORNER --schematic` on the schematic with the pair sources and cascode gate at seven units and the trim's resistors at 10.195 and 32.95 um. The offset draws were run before the output trim's segments were narrowed from 1.41 to 0.69 um and before the end gates, and the trim branches carry no current at balance.
+Every row but the offset comes from `signoff sim signoff/stage.toml BENCH --corner CORNER --schematic` on the schematic of commit ef37556, with the core mirror at 8 x 10/2 and the tail and bias degeneration in 2.25 um units. At ss_cold the schematic's largest trim step lies just above the 1.1% of row `trim_step`, which the extracted core holds (1.099%). The offset draws were run before the output trim's segments were narrowed from 1.41 to 0.69 um and before the end gates, and the trim branches carry no current at balance.
 
 The noise figure adds the sampling kT/C (32 array units a side) and the backend's (its hold capacitor over the gain squared), both at the corner's MIM value, to the amplifier's noise from 10 kHz up. The input capacitance (114, 112 and 121 fF a side on the first cut) is unchanged, because the pair has not changed. The output node now also carries the output trim's segments and the longer bleeds.
 

@@ -18,16 +18,16 @@ Each on the extracted core with `signoff sim` of `amplifier_gain` and `gain_trim
 
 ## Fix
 
-The wider core mirror of attempt 3, with the tail and bias degeneration units lengthened to 2.25 um (159 ohm a side), which gives back part of the lift at the low supply. On the schematic, MP4 still runs slightly below saturation at ff, 85 C and 1.71 V (0.145 V across it, 0.166 V saturation voltage), and VCMA there falls by 50 mV from 1.89 to 1.71 V instead of 63 mV. The tails keep 0.198 V at 0.95 V of input. VCMA moves up by 8, 5 and 23 mV at tt, ss_cold and ff_hot, and the amplifier draws 0.6% more at tt.
+The wider core mirror of attempt 3, with the tail and bias degeneration units lengthened to 2.25 um (159 ohm a side), which gives back part of the lift at the low supply. On the schematic, MP4 still runs slightly below saturation at ff, 85 C and 1.71 V (0.145 V across it, 0.166 V saturation voltage), and VCMA there falls by 50 mV from 1.89 to 1.71 V instead of 63 mV. The tails keep 0.198 V at 0.95 V of input. VCMA moves up by 8, 5 and 22 mV at tt, ss_cold and ff_hot (amplifier_dc on the schematic), and the amplifier draws 0.6% more at tt.
 
-`signoff sim` on this core, before CI:
+In the CI run of commit ef37556, with the power at tt 3.980 mW (3.962 mW before) and every other row with the status it had before, but for `amplifier_offset`:
 
 | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | gain at 0.85 V, 1.71 V and 85 C | 3.936 | 3.930 | 3.931 |
 | gain at 0.95 V, 1.71 V and 85 C | 4.085 | 4.070 | 4.105 |
 | gain at 0.85 V | 3.951 | 3.908 | 3.971 |
-| gain at 0.95 V | 4.056 | 4.049 | 4.060 |
+| gain at 0.95 V | 4.055 | 4.049 | 4.060 |
 | gain_drift, % | 0 | 0.414 | 0.112 |
 | amplifier_gain_drift, worst of four, % | 0.323 | 0.413 | 0.464 |
 | trim_step, % | 1.095 | 1.099 | 1.084 |
