@@ -303,7 +303,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - Gate loads on ttrk and trel, xtt1 an inv_2; stress runs finer, on extracted cell views.
      - ``overstress``
    * - 59
-     - At 1.71 V and 85 C MP4 left saturation, VCMA and the pair sources fell, and at 0.95 V of input the tails did too: gain 4.188 on ff.
+     - At 1.71 V and 85 C MP4 left saturation, VCMA and the pair sources fell, and at 0.95 V of input the tails did too: gain 4.186 on ff.
      - serious
      - Core mirror four times wider; tail and bias degeneration units 2.25 um; 4.105 on ff.
      - ``residue_gain_low_common_mode_low_supply_hot``, ``residue_gain_high_common_mode_low_supply_hot`` (new own rows)

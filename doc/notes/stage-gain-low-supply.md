@@ -1,6 +1,6 @@
 # Residue gain at the low supply and high temperature
 
-At 1.71 V and 85 C the whole stage's gain at 0.95 V of input common mode read 4.188 on ff (code 15), 4.142 on tt (code 12) and 4.114 on ss (code 10), against 3.88 to 4.12, with the extracted core of commit 27bb061 and the code that the 27 C, 1.8 V trim picks at 0.9 V held. The two common-mode rows ran only at the three corners, and no corner pairs 1.71 V with 85 C on the typical or fast process. The rows `residue_gain_low_common_mode_low_supply_hot` and `residue_gain_high_common_mode_low_supply_hot` now run both ends of the common-mode range at 85 C and 1.71 V on each corner's process and passives.
+At 1.71 V and 85 C the whole stage's gain at 0.95 V of input common mode read 4.186 on ff (code 15), 4.141 on tt (code 12) and 4.115 on ss (code 10), against 3.88 to 4.12, in `signoff sim` of gain_trim on the extracted core of commit 27bb061 with the code that the 27 C, 1.8 V trim picks at 0.9 V held. The two common-mode rows ran only at the three corners, and no corner pairs 1.71 V with 85 C on the typical or fast process. The rows `residue_gain_low_common_mode_low_supply_hot` and `residue_gain_high_common_mode_low_supply_hot` now run both ends of the common-mode range at 85 C and 1.71 V on each corner's process and passives.
 
 ## Cause
 
